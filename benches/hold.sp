@@ -1,0 +1,36 @@
+held current of every cell, written by the conveyor and read through the steering, control lines from the testbench
+
+.include spice/dowtap_array.sp
+.include spice/dowtap_iv.sp
+.include benches/logic_load.sp
+
+.param tc=25n
+.param tclk={tc/4}
+.param fs=10u
+.param ripple=0
+.include benches/hold_stimulus.sp
+.param tstop={hold_chips*tc}
+.csparam tc={tc}
+.csparam fs={fs}
+.csparam tstop={tstop}
+
+vclk clk_src 0 pulse(0 {vddd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
+rclk clk_src clk 50
+
+.param supply_start=1 supply_ramp=1p
+.include benches/channel_body.sp
+
+.probe i(xarray:5) i(xarray:6) i(xarray:7)
+.save xarray:bus#branch xarray:sump#branch xarray:sumn#branch
+
+* KLU solves this size of circuit about twice as fast as the default solver
+.option klu
+
+.control
+set xtrtol=7
+tran 0.5n $&tstop
+echo "tc = $&tc" > timing.txt
+echo "fs = $&fs" >> timing.txt
+wrdata samples.txt xarray:bus#branch xarray:sump#branch xarray:sumn#branch
+.endc
+.end

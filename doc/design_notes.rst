@@ -1,0 +1,90 @@
+Design notes
+============
+
+Failures met while the blocks and testbenches were built, each with its cause and its fix. Figures are from
+the schematic at tt unless a note says otherwise.
+
+Netlisting
+----------
+
+xschem netlisted every cell with ``**.subckt``, commented out. Only the last of several ``--tcl`` options
+takes effect, so ``set top_is_subckt 1`` was lost. The Makefile passes one option with both commands.
+
+The rppd in the bias block had its body on a local node ``sub!``, which floated and stopped the operating
+point of the conveyor testbenches. The body is tied to vssa.
+
+Bias block
+----------
+
+The beta multiplier moved by 31 %/V with vdda, because the drain of its lower mirror followed the supply. An
+NMOS cascode on that mirror improved the supply sensitivity about 2.4 times.
+
+A vbpc made by a diode at J/2 could not keep the source margin of the cell's J pair in both ranges. That
+branch now carries 7.5 uA in the fast range and 2.5 uA in the slow range.
+
+Conveyor
+--------
+
+A common-source NMOS gain stage held iin near 0.35 to 0.4 V and left no room under a bus at 0.35 V. The
+regulating amplifier is a PMOS-input pair that compares iin with a replica reference, so iin sits near
+0.22 V (fast) and 0.10 V (slow), referred to vssa.
+
+Operating-point and AC decks with PWL supplies took the PWL value at t = 0, which was 0 V. Those decks use
+DC sources.
+
+Current-memory cell
+-------------------
+
+The bare memory transistor has gds/gm of about 4 %, which alone gives about 3 % of held error across
++-0.9 FS. An NMOS cascode between q and the memory drain, biased from a local self-cascode on vbp, holds the
+drain near 0.2 V.
+
+The cascode's bias node was disturbed through the cascode's own capacitance and gave -4 % at +0.9 FS. A
+220 fF MIM capacitor decouples it. Its time constant with the 1 uA bias is about 15 ns, which leaves a slow
+tail in the write.
+
+Half-size dummies on S1 overcompensated, because only 20 to 30 % of the switch charge reaches the memory
+gate. The dummies are 0.27 um (NMOS) and 0.15 um (PMOS) against 1 um switches.
+
+A bias net and the S1 request net shared the name ``x``, so the cascode bias sat at 1.2 V. The bias net was
+renamed.
+
+Amplifier and summing nodes
+---------------------------
+
+The differential loop had 21 degrees of phase margin, because the PMOS output gate, driven only through the
+floating class-AB pair, made a pole near 60 MHz. A capacitor between the two output gates, a nulling resistor
+and a larger Cf gave 64 degrees.
+
+The common-mode loop had 23 degrees, from a pole near 17 MHz on the large common-mode load gates. Shorter
+devices moved it out.
+
+The outputs sat 75 to 96 mV above vsum, because the fixed first-stage load drew more than nominal through
+channel-length modulation. Longer bias devices and a trimmed load ratio brought them within 5 mV at tt.
+
+Whole channel
+-------------
+
+A stability operating point with the cells steered and S1 open left every memory gate at whatever its
+leakage gave, so the cells sourced up to J each and the amplifier railed. The stability and operating-point
+testbenches tie each memory gate to its drain through 1 GOhm, which is the held state with no written
+current and adds a pole below 1 Hz.
+
+ngspice's ``.probe`` reaches only instances at the top of the deck. The core's contents are kept in
+``spice/dowtap_core_body.sp``, which the subcircuit dowtap_core includes and which the testbenches place at
+their top level to probe the array's ports.
+
+The Icarus shim of d_cosim carries 32 bits a port and hung with a 52-bit output vector once more than about
+20 bits changed together. The sequencer's wrapper has four output ports of at most 16 bits.
+
+The event-driven sequencer made ngspice cut its truncation tolerance to 1, and a 30 ns stretch of the whole
+channel took 539 s of CPU. ``set xtrtol=7``, ``reltol=1e-3``, ``chgtol=1e-13`` and the KLU solver brought the
+same stretch to 58 s. The package inductors also rang at 2.3 GHz against the on-chip decoupling; the MIM
+decoupling capacitors carry a series rppd of about 40 Ohm to damp them.
+
+A single buf_4 into 0.75 pF as the sequencer's load drew its whole charge in about 50 ps, a spike of the order
+of 18 mA through the 2 nH supply wire at every clock edge. Four buf_1 into 0.18 pF each draw the same
+charge with the slower edges of a clock tree.
+
+d_cosim adds its own default output delay of 1 ns, so the first write came 1.2 ns after the clock edge and
+the correlation post refused the run. The sequencer model has a 150 ps clock-to-output delay.

@@ -1,0 +1,117 @@
+import math
+import os
+
+import numpy as np
+
+CODE = "0000111101011001"
+CHIPS = len(CODE)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def signs(code=CODE):
+    return np.array([1 if c == "1" else -1 for c in code])
+
+
+def autocorrelation(code=CODE):
+    s = signs(code)
+    return np.array([int(np.dot(s, np.roll(s, -k))) for k in range(len(s))])
+
+
+def read_wrdata(path, columns):
+    # wrdata writes a time column before every vector
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})")
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {2 * columns} columns and several rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def read_values(path, names):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, _, text = line.partition("=")
+            try:
+                values[name.strip()] = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def sample(time, values, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("sample instant outside the simulated time")
+    return np.interp(instants, time, values)
+
+
+def chip_ends(t0, tc, chips, before=0.5e-9):
+    return t0 + (np.arange(chips) + 1) * tc - before
+
+
+def fitted_slope(current, voltage):
+    current = np.asarray(current, dtype=float)
+    if np.ptp(current) == 0:
+        raise MeasureError("no spread in the current, so no slope")
+    return float(np.polyfit(current, np.asarray(voltage, dtype=float), 1)[0])
+
+
+def ideal(a, chips, code=CODE):
+    autocorr = autocorrelation(code)
+    n = np.arange(chips)
+    return a * autocorr[(n - (CHIPS - 1)) % CHIPS]
+
+
+def lag_error_pct(y, a, first, code=CODE):
+    expected = ideal(a, len(y), code)
+    return float(100 * np.max(np.abs(y[first:] - expected[first:])) / (CHIPS * a))
+
+
+def peaks(y, first):
+    n = np.arange(len(y))
+    index = [k for k in n[first:] if k % CHIPS == CHIPS - 1]
+    if not index:
+        raise MeasureError("no peak lag among the measured chips")
+    return np.array([y[k] for k in index])
+
+
+def dynamic_range_db(y, a, first):
+    smallest = float(np.min(peaks(y, first)))
+    if smallest <= 0:
+        return -99.0
+    return 10 * math.log10(smallest**2 / a**2)
+
+
+def peak_to_sidelobe_db(y, first):
+    worst = None
+    for start in range(first, len(y) - CHIPS + 1, CHIPS):
+        period = np.asarray(y[start:start + CHIPS])
+        peak_at = CHIPS - 1 - start % CHIPS
+        peak = period[peak_at]
+        sidelobe = np.max(np.abs(np.delete(period, peak_at)))
+        if sidelobe == 0:
+            raise MeasureError("all sidelobes are exactly zero")
+        ratio = 20 * math.log10(peak / sidelobe) if peak > 0 else -99.0
+        worst = ratio if worst is None else min(worst, ratio)
+    if worst is None:
+        raise MeasureError("no whole period measured")
+    return max(worst, -99.0)

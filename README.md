@@ -1,0 +1,53 @@
+# Dowtap
+
+Dowtap is a 16-chip parallel switched-current matched filter for a code-modulated optical time-of-flight
+receiver on IHP SG13G2 (sg13_lv devices, 1.2 V). It correlates the photodiode current with a balanced
+16-chip code (`0000111101011001`) in the current domain, at 40 Mchip/s in its fast range and 10 Mchip/s in
+its slow range. Sixteen current-memory cells are written in turn by a one-hot pointer and never copied into
+one another. The rotating code steers every held cell to a positive or a negative summing node, and a
+fully differential current-to-voltage stage drives the 1 pF sampling load. Ambient light cancels at the
+differential output because the code is balanced.
+
+```
+ photodiode       +------------------------------- dowtap_core ------------------------------+
+ iin -----------> | dowtap_conv --bus--+-- 16 x dowtap_cell --q-- dowtap_steer --+-- sump --+--> dowtap_iv --> outp
+                  | (I_pd - FS)        +-- dowtap_dump (read half)              +-- sumn --+    (ota, 2 x dowtap_rf,
+                  | dowtap_bias: J, ib*, vsum; rng divides the currents by 4               |     dowtap_cmi)   --> outn
+                  | kit buffers on vddd, one for each control line                          |
+                  +------------------------------------------------------------------------+
+ clk (4 x chip rate) --> dowtap_seq (SystemVerilog) --> wr[15:0] p[15:0] n[15:0] dump clr rng valid
+```
+
+## Results
+
+The figures below come from the schematic with estimated wire loads, at the typical corner (tt, 1.2 V,
+27 C), from `spec/table.md` of the sign-off run listed in doc/ci_time.rst. Corners, mismatch and the drawn
+array follow in later stages; every row not met yet is listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the Icarus
+d_cosim shim, xschem, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the
+project's sign-off tool. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make demo` | the correlation of the standard input at tt in the fast range, with a plot of the output against the ideal correlation in `build/demo/corr_tt.png` |
+| `make test` | the unit tests of the measurement code, then `signoff run signoff/dowtap.toml` |
+| `make sim BENCH=corr CORNER=tt` | one testbench at one corner, while designing |
+| `make netlists` | the leaf cells' SPICE, written by xschem into `build/netlist` |
+
+## Contents
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells: dowtap_bias, dowtap_conv, dowtap_cell, dowtap_steer, dowtap_dump, dowtap_ota, dowtap_cmi, dowtap_rf |
+| `spice/` | levels above the leaves: dowtap_array, dowtap_iv, dowtap_core |
+| `rtl/` | dowtap_seq, the pointer, code rotation, clear and range logic |
+| `benches/` | ngspice testbenches, the sequencer's d_cosim wrapper and the testbench fixtures |
+| `measure/` | post-processing of the testbenches, with its tests in `tests/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table, design notes, CI time |
