@@ -15,7 +15,7 @@ lret_d vssd_l 0 2n
 rshared vssa vssd 20
 
 * photodiode: 1 pF and 100 MOhm, cathode on its own clean bias
-vpd_bias kpd 0 1.2
+vpd_bias kpd 0 pwl(0 {1.2*supply_start} {supply_ramp} 1.2)
 cpd kpd iin 1p
 rpd kpd iin 100meg
 

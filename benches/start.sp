@@ -15,6 +15,7 @@ bias start-up from a supply ramp, then a range change each way with the logic ho
 .csparam t_slow={t_slow}
 .csparam t_fast={t_fast}
 .csparam tstop={tstop}
+.csparam tstep={min(tramp/100,100n)}
 
 * the logic sits in reset with its outputs following vddd, and its clock is still
 vclk clk 0 0
@@ -69,7 +70,8 @@ vctl_n12 ln12 0 0
 vctl_n13 ln13 0 0
 vctl_n14 ln14 0 0
 vctl_n15 ln15 0 0
-ipd kpd iin {fs}
+* the light comes on once the supplies are up, as the emitter is held off until then
+ipd kpd iin pwl(0 0 {tramp} 0 {tramp+100n} {fs})
 
 .include benches/channel_body.sp
 
@@ -80,7 +82,7 @@ ipd kpd iin {fs}
 .option klu
 
 .control
-tran 20n $&tstop
+tran $&tstep $&tstop
 echo "tramp = $&tramp" > timing.txt
 echo "t_slow = $&t_slow" >> timing.txt
 echo "t_fast = $&t_fast" >> timing.txt

@@ -29,6 +29,14 @@ A common-source NMOS gain stage held iin near 0.35 to 0.4 V and left no room und
 regulating amplifier is a PMOS-input pair that compares iin with a replica reference, so iin sits near
 0.22 V (fast) and 0.10 V (slow), referred to vssa.
 
+A second cut put a dominant-pole capacitor of about 0.3 pF on the regulating amplifier's output and
+lengthened its devices. The loop's phase margin rose to 51 to 67 degrees at tt and the gain error fell to
+-0.27 % (fast) and -0.16 % (slow), but the crossover dropped to 8 to 19 MHz and a 2 FS step took 74 ns to
+settle to 0.1 %, against 31 ns before. The write path has 18.75 ns from the input edge to the sample, so the
+second cut would leave tens of percent of the previous chip in every sample. It was not taken, and the loop's
+margin stays a listed miss. A cascoded Ib sink, which would let the iin pole dominate, needs about 0.3 V at
+iin and the bus leaves 0.26 to 0.34 V in the slow range.
+
 Operating-point and AC decks with PWL supplies took the PWL value at t = 0, which was 0 V. Those decks use
 DC sources.
 
