@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := dowtap_bias dowtap_conv dowtap_cell dowtap_steer dowtap_dump dowtap_ota dowtap_cmi dowtap_rf
+CELLS := dowtap_bias dowtap_conv dowtap_cell dowtap_steer dowtap_dump dowtap_dummy dowtap_ota dowtap_cmi dowtap_rf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/dowtap_seq.vvp build/cosim/dowtap_seq_bench8.vvp build/cosim/dowtap_seq_bench64.vvp
 

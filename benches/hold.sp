@@ -25,8 +25,6 @@ rclk clk_src clk 50
 
 * KLU solves this size of circuit about twice as fast as the default solver
 .option klu
-* a truncation tolerance of 20 stayed within 0.1 % of the peak of a run at 7 and ran twice as fast
-.option trtol=20
 
 .control
 tran 0.5n $&tstop

@@ -50,9 +50,8 @@ xrt rt_vdda 0 rt_sum rt_out rt_rng dowtap_rf
 .option klu
 
 .control
-* the event-driven parts would cut the truncation tolerance to 1; 20 was within 0.1 % of the peak
-* of a run at 7 and twice as fast
-set xtrtol=20
+* keep the analog truncation tolerance that the event-driven sequencer would otherwise cut to 1
+set xtrtol=7
 tran $&tstep $&tstop
 meas tran t_first_write when v(xclean.wr0)=0.6 rise=1
 meas tran i_rt avg i(vrt_out) from=$&t0 to=$&tstop

@@ -43,9 +43,9 @@ xsteer15 vddd vssd q15 sump sumn p15 n15 rdy15 idle15 dowtap_steer
 * bus replica during the read half
 xdump vdda vssa vddd vssd bus dump vbp vbpc dowtap_dump
 
-* end dummies: source off, memory gate held to its grounded drain through S1
-xdummy_left vdda vssa vddd vssd bus vssa vssd vddd vdda vdda dummy_rdy_left vddd dowtap_cell
-xdummy_right vdda vssa vddd vssd bus vssa vssd vddd vdda vdda dummy_rdy_right vddd dowtap_cell
+* end dummies
+xdummy_left vdda vssa bus dowtap_dummy
+xdummy_right vdda vssa bus dowtap_dummy
 
 * wire loads, estimated for an 18-cell row at 12 um pitch
 xw_bus bus vssa cparasitic c=60f

@@ -71,13 +71,13 @@ C {lab_pin.sym} 620 190 0 1 {name=l33 sig_type=std_logic lab=q}
 C {lab_pin.sym} 620 250 0 1 {name=l34 sig_type=std_logic lab=g}
 C {lab_pin.sym} 620 220 0 1 {name=l35 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 580 220 0 0 {name=l36 sig_type=std_logic lab=s1n}
-T {S1 n half, 1u for a fast enough write at ss_cold} 690 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=MS1P l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {S1 n half, opens last, 1u sets the charge that the p half cancels} 690 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=MS1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 410 0 1 {name=l37 sig_type=std_logic lab=g}
 C {lab_pin.sym} 620 470 0 1 {name=l38 sig_type=std_logic lab=q}
 C {lab_pin.sym} 620 440 0 1 {name=l39 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 580 440 0 0 {name=l40 sig_type=std_logic lab=s1p}
-T {S1 p half, conducts where the n half fades near 0.5 V} 690 400 0 0 0.2 0.2 {}
+T {S1 p half, 1.2u so its charge cancels that of the n half (no dummy), conducts where the n half fades} 690 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l41 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 620 690 0 1 {name=l42 sig_type=std_logic lab=q}

@@ -40,6 +40,32 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 | `make sim BENCH=corr CORNER=tt` | one testbench at one corner, while designing |
 | `make netlists` | the leaf cells' SPICE, written by xschem into `build/netlist` |
 
+## Blocks
+
+Leaf cells are xschem schematics and the levels above them are SPICE. The ports follow the architecture,
+with these additions: each loop that closes inside a leaf runs through a pair of ports that the level above
+joins, so a stability testbench can open it, and each cell and its steering element interlock.
+
+| block | ports | added ports |
+|---|---|---|
+| dowtap_bias | vdda vssa rng vbp vbpc ibconv ibmid ibamp ibcmi vsum | |
+| dowtap_conv | vdda vssa iin iout ibconv ibmid rga rgb | rga, rgb: regulation loop |
+| dowtap_cell | vdda vssa vddd vssd bus q wr clr vbp vbpc rdy idle | rdy (out): S1 and the bus switch are open; idle (in): the steer is open |
+| dowtap_steer | vddd vssd q sump sumn p n rdy idle | rdy (in), idle (out) |
+| dowtap_dump | vdda vssa vddd vssd bus dump vbp vbpc | |
+| dowtap_dummy | vdda vssa bus | end cell of the array, all devices off |
+| dowtap_ota | vdda vssa inp inn outp outn vcm ibamp cmfo cmfi | cmfo, cmfi: common-mode loop |
+| dowtap_cmi | vdda vssa sump sumn vsum ibcmi loopout loopin | loopout, loopin: its own loop |
+| dowtap_rf | vdda vssa sum out rng | one side's Rf and Cf with the range switch, a leaf so that a testbench can measure R_T alone |
+| dowtap_array | vdda vssa vddd vssd bus sump sumn wr[0..15] p[0..15] n[0..15] dump clr vbp vbpc | |
+| dowtap_iv | vdda vssa sump sumn outp outn vsum rng ibamp ibcmi | |
+| dowtap_core | vdda vssa vddd vssd iin outp outn rng wr[0..15] p[0..15] n[0..15] dump clr | |
+| dowtap_seq | clk rst_n en rng_req wr[15:0] p[15:0] n[15:0] dump clr rng valid | |
+
+The sequencer holds clr for 1024 clocks (6.4 us at 160 MHz) after reset, while en is low, and after every
+range change, and valid rises 16 chips after clr is released. After a clock stop longer than a cell can hold
+its sample, en or rst_n must be pulsed.
+
 ## Contents
 
 | folder | contents |
