@@ -57,6 +57,26 @@ gate. The dummies are 0.27 um (NMOS) and 0.15 um (PMOS) against 1 um switches.
 A bias net and the S1 request net shared the name ``x``, so the cascode bias sat at 1.2 V. The bias net was
 renamed.
 
+The first cut spent 59 devices on a cell and 44 on a steer, most of them interlock logic, and the array was
+1,800 of the channel's 2,100 transistors. The second cut has 32 and 20, and the end dummies have their own
+7-device leaf, so the array has 858. On the way:
+
+- The bus switch's gate, driven by a slow ramp, kept the switch half on and let q float 1.05 ns. Two
+  inverters square the slow node.
+- Releasing clr kicked the slow bus-request node to a full-swing pulse, because the long pull-down's channel
+  charge coupled into it. Its pull-up is fed from wr, and a short weak pull-down with a 20 fF MOS capacitor
+  sets the delay.
+- A 20 um pull-down gave a shorter delay than a short one, because the node's charge shared into the long
+  channel.
+- The smallest kit dummy moved the gate by 0.8 mV against a 0.15 mV residual. The dummies were removed and
+  the two halves of S1 balance each other (PMOS 1.2 um against NMOS 1 um).
+- A 2 um NMOS steer dropped 0.5 V at full scale at ss_cold and read +15.7 % of FS. It is 4 um.
+- The PMOS half of S1 began to close about 60 ps before rdy fell. A slower s1p fall, a stronger s1n driver
+  and stronger pull-downs on rdy and idle removed the overlap.
+
+The first-cut dump had no memory cascode and sat 6 to 16 mV below a writing cell's bus voltage. It now has
+the cascode, and the two agree within 1 uV from -0.9 to +0.9 FS.
+
 Amplifier and summing nodes
 ---------------------------
 
