@@ -16,8 +16,8 @@ vrng rng_req 0 {slow*vddd}
 .else
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dowtap_seq_bench8.vvp"] delay=150p
 .endif
-ain [clk rst_n en rng_req] [dclk drst den drng] to_logic
-aseq [dclk drst den drng]
+ain [clk rst_n en rng_req] [dclk drst den drngreq] to_logic
+aseq [dclk drst den drngreq]
 + [dwr15 dwr14 dwr13 dwr12 dwr11 dwr10 dwr9 dwr8 dwr7 dwr6 dwr5 dwr4 dwr3 dwr2 dwr1 dwr0
 + dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
