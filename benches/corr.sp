@@ -9,7 +9,7 @@ correlation of the standard input, whole channel with its sequencer
 .param tclk={tc/4}
 .param fs={10u/(1+3*slow)}
 .param nclear={8+56*slow}
-.param t0={(6+nclear)*tclk}
+.param t0={(6+nclear+slow)*tclk}
 .param tstop={t0+48*tc}
 .csparam tc={tc}
 .csparam t0={t0}

@@ -10,7 +10,7 @@ output disturbance from a 30 mV, 1 MHz ripple on vdda, against the same channel 
 .param tclk={tc/4}
 .param fs={10u/(1+3*slow)}
 .param nclear={8+56*slow}
-.param t0={(6+nclear)*tclk}
+.param t0={(6+nclear+slow)*tclk}
 .param ripple_chips={ceil(1u/tc)}
 .param measured_chips={max(ripple_chips,16)}
 .param tstop={t0+(16+measured_chips)*tc}

@@ -116,3 +116,9 @@ charge with the slower edges of a clock tree.
 
 d_cosim adds its own default output delay of 1 ns, so the first write came 1.2 ns after the clock edge and
 the correlation post refused the run. The sequencer model has a 150 ps clock-to-output delay.
+
+The first full run showed the slow range drawing 1.0 mW, as much as the fast range. The testbench had given
+the sequencer's range request and its range output the same digital node, so the range never left fast and
+the slow runs measured the fast range with a slow input. The two nodes are separate. The post's check of the
+first write against the testbench's own timing caught the same fault from the other side: without the range
+change the clear after reset was one clock shorter than the slow testbench expects.
