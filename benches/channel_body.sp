@@ -2,7 +2,7 @@
 
 * supplies through 1 Ohm and 2 nH, grounds joined by a 20 Ohm shared return; only the start-up testbench ramps them
 vsup_a vdda_pin vdda_rip pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
-vripple vdda_rip 0 sin(0 {ripple} 1meg)
+vripple vdda_rip 0 sin(0 {ripple} 1meg {ripple_start})
 rsup_a vdda_pin vdda_l 1
 lsup_a vdda_l vdda 2n
 vsup_d vddd_pin 0 pwl(0 {supply_start*vddd} {supply_ramp} {vddd})

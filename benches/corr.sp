@@ -16,12 +16,13 @@ correlation of the standard input, whole channel with its sequencer
 .csparam fs={fs}
 .csparam tstop={tstop}
 .csparam tstep={tc/50}
+.csparam tmeasure={t0+16*tc}
 .csparam vdda_set={vdd}
 .csparam vddd_set={vddd}
 
 .include benches/sequencer.sp
 
-.param ripple=0
+.param ripple=0 ripple_start=0
 .param supply_start=1 supply_ramp=1p
 .include benches/channel_body.sp
 .include benches/standard_input.sp
@@ -36,7 +37,7 @@ xrt rt_vdda 0 rt_sum rt_out rt_rng dowtap_rf
 .probe i(xarray:6) i(xarray:7)
 .save v(outp) v(outn) v(wr0) i(vsup_a) i(vsup_d) i(vrt_out) xarray:sump#branch xarray:sumn#branch
 
-* KLU solves this size of circuit about twice as fast as the default solver
+* KLU for the large matrix
 .option klu
 
 .control
@@ -44,8 +45,8 @@ xrt rt_vdda 0 rt_sum rt_out rt_rng dowtap_rf
 set xtrtol=7
 tran $&tstep $&tstop
 meas tran t_first_write when v(wr0)=0.6 rise=1
-meas tran i_vdda avg i(vsup_a) from=$&t0 to=$&tstop
-meas tran i_vddd avg i(vsup_d) from=$&t0 to=$&tstop
+meas tran i_vdda avg i(vsup_a) from=$&tmeasure to=$&tstop
+meas tran i_vddd avg i(vsup_d) from=$&tmeasure to=$&tstop
 meas tran i_rt avg i(vrt_out) from=$&t0 to=$&tstop
 let power = -(i_vdda*vdda_set + i_vddd*vddd_set)*1e3
 let rt = -0.15/i_rt

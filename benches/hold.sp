@@ -7,7 +7,7 @@ held current of every cell, written by the conveyor and read through the steerin
 .param tc=25n
 .param tclk={tc/4}
 .param fs=10u
-.param ripple=0
+.param ripple=0 ripple_start=0
 .include benches/hold_stimulus.sp
 .param tstop={hold_chips*tc}
 .csparam tc={tc}
@@ -23,7 +23,7 @@ rclk clk_src clk 50
 .probe i(xarray:5) i(xarray:6) i(xarray:7)
 .save xarray:bus#branch xarray:sump#branch xarray:sumn#branch
 
-* KLU solves this size of circuit about twice as fast as the default solver
+* KLU for the large matrix
 .option klu
 
 .control

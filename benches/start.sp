@@ -7,7 +7,7 @@ bias start-up from a supply ramp, then a range change each way with the logic ho
 .param tramp=1u
 .param fs=10u
 .param supply_start=0 supply_ramp={tramp}
-.param ripple=0
+.param ripple=0 ripple_start=0
 .param t_slow={tramp+10u}
 .param t_fast={tramp+20u}
 .param tstop={tramp+30u}
@@ -78,7 +78,7 @@ ipd kpd iin pwl(0 0 {tramp} 0 {tramp+100n} {fs})
 .probe i(xbias:6) i(xbias:7) i(xbias:8) i(xbias:9) i(xarray:1)
 .save xbias:ibconv#branch xbias:ibmid#branch xbias:ibamp#branch xbias:ibcmi#branch xarray:vdda#branch v(vsum)
 
-* KLU solves this size of circuit about twice as fast as the default solver
+* KLU for the large matrix
 .option klu
 
 .control

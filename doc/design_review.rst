@@ -54,8 +54,9 @@ Findings of the first review
      - PMOS bias lines are referred and decoupled to vdda, NMOS lines to vssa, iin is regulated against vssa
        and the photodiode cathode has its own bias.
      - Block runs at tt: dJ/dVdda 2.65 uS fast and 0.64 uS slow, mid-scale current 1.75 and 0.72 uS (limit
-       14 and 1.9 uS). Testbench ``ripple`` in both ranges. The AC run at five corners is open for the corner
-       stage.
+       14 and 1.9 uS). Testbench ``ripple`` in both ranges, where the ripple starts after one clean code
+       period and each chip is compared with the same chip of that period, which halves the run against a
+       second channel without ripple. The AC run at five corners is open for the corner stage.
    * - F5
      - The cell budget covered only the fast range and left out droop, so the correlation error could reach
        4 % against 3 %.
@@ -80,9 +81,10 @@ Findings of the first review
    * - F8
      - The logic switching beside the filter was not represented, and its power was counted nowhere.
      - medium
-     - The correlation and ripple testbenches carry a stand-in for the sequencer's clock load on vddd (four
-       kit clock buffers into MIM capacitors, about 55 flip-flops at 11 fJ an edge) and a 20 Ohm shared
-       return between vssa and vssd. The power rows count it.
+     - The correlation and ripple testbenches carry a stand-in for the sequencer's clock load on vddd and a
+       20 Ohm shared return between vssa and vssd. The stand-in is four kit clock buffers into 0.73 pF of
+       MIM capacitors, sized by hand to draw about the 55 x 11 fJ a clock edge of the sequencer. The power
+       rows count it.
      - The runs with the load off, on and four times on are open for the corner stage.
    * - F9
      - At 1.08 V a bright chip pushes the PMOS source or the conveyor output out of saturation.

@@ -14,32 +14,38 @@ A = 7e-6
 
 
 def test_disturbance_of_one_percent_reads_minus_40_db():
-    clean = ideal(A, 56)
-    rippled = clean + 0.01 * 16 * A * np.sin(np.arange(56) / 40 * 2 * math.pi)
-    assert disturbance_db(rippled, clean, 16, 40) == pytest.approx(-40, abs=0.05)
+    y = ideal(A, 72)
+    y[32:] += 0.01 * 16 * A * np.sin(np.arange(40) / 40 * 2 * math.pi)
+    assert disturbance_db(y, 40) == pytest.approx(-40, abs=0.05)
 
 
-@pytest.mark.parametrize("where", [17, 55])
+@pytest.mark.parametrize("where", [33, 71])
 def test_largest_disturbance_anywhere_in_the_period(where):
-    clean = ideal(A, 56)
-    rippled = clean.copy()
-    rippled[where] += 0.1 * 16 * A
-    assert disturbance_db(rippled, clean, 16, 40) == pytest.approx(-20, abs=1e-6)
+    y = ideal(A, 72)
+    y[where] += 0.1 * 16 * A
+    assert disturbance_db(y, 40) == pytest.approx(-20, abs=1e-6)
 
 
-def test_disturbance_outside_the_period_is_not_counted():
-    clean = ideal(A, 56)
-    rippled = clean.copy()
-    rippled[5] += 16 * A
-    rippled[20] += 0.001 * 16 * A
-    assert disturbance_db(rippled, clean, 16, 40) == pytest.approx(-60, abs=1e-6)
+def test_the_clean_period_is_the_reference():
+    y = ideal(A, 72)
+    y[16:32] *= 1.01
+    y[32:] *= 1.01
+    y[40] += 0.001 * 16 * A
+    assert disturbance_db(y, 40) == pytest.approx(20 * math.log10(0.001 / 1.01), abs=1e-3)
 
 
-def test_identical_runs_and_missing_peaks_fail():
-    clean = ideal(A, 56)
+def test_fill_chips_are_not_counted():
+    y = ideal(A, 72)
+    y[5] += 16 * A
+    y[50] += 0.001 * 16 * A
+    assert disturbance_db(y, 40) == pytest.approx(-60, abs=1e-6)
+
+
+def test_no_ripple_no_peak_or_short_run_fails():
+    y = ideal(A, 72)
     with pytest.raises(MeasureError):
-        disturbance_db(clean, clean, 16, 40)
+        disturbance_db(y, 40)
     with pytest.raises(MeasureError):
-        disturbance_db(clean + 1e-9, -clean, 16, 40)
+        disturbance_db(-y + 1e-9, 40)
     with pytest.raises(MeasureError):
-        disturbance_db(clean[:30], clean[:30], 16, 40)
+        disturbance_db(y[:60], 40)
