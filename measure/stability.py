@@ -32,4 +32,5 @@ def phase_margin_deg(frequency, loop_gain):
     span = np.log(magnitude[k - 1]) - np.log(magnitude[k])
     share = np.log(magnitude[k - 1]) / span
     crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return float(180 + crossing)
+    # an unwrapped phase can pass +180 on its way round; the margin is the same angle taken within a turn
+    return float((180 + crossing + 180) % 360 - 180)

@@ -36,6 +36,13 @@ def test_single_pole_loop_margin_is_ninety():
     assert phase_margin_deg(FREQUENCY, loop) == pytest.approx(90, abs=0.5)
 
 
+def test_margin_stays_within_one_turn():
+    # a loop whose phase climbs to +220 degrees at crossover has the margin of -140 degrees
+    lead = np.exp(1j * np.radians(np.clip(np.log10(FREQUENCY / 1e3) * 60, 0, 220)))
+    loop = 1e9 / FREQUENCY * lead
+    assert phase_margin_deg(FREQUENCY, loop) == pytest.approx(40, abs=2)
+
+
 def test_positive_feedback_fails():
     loop = -1000 / (1 + 1j * FREQUENCY / 1e4)
     with pytest.raises(MeasureError):

@@ -20,11 +20,30 @@ differential output because the code is balanced.
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, at the typical corner (tt, 1.2 V,
-27 C), from `spec/table.md` of the sign-off run listed in doc/ci_time.rst. Corners, mismatch and the drawn
-array follow in later stages; every row not met yet is listed in `signoff/pending`.
+The figures below come from the schematic with estimated wire loads. Corners are closed in the next stage and
+the drawn array after it; every row not met yet is listed in `signoff/pending` with its figure.
 
-RESULTS_TABLE
+| row | limit | tt fast | tt slow | status |
+|---|---|---|---|---|
+| function_typ, corr.psr_db | at least 10 dB | 11.65 dB | | met |
+| function, corr.psr_db | at least 10 dB at every corner | 11.65 dB | | pending: -5.6 dB at sf_hot |
+| dr_fast, corr.dr_db | at least 21 dB | 23.92 dB | | pending: -43 dB at sf_hot |
+| dr_slow, corr.dr_db | at least 21 dB | | 23.73 dB | met at every corner (23.6 to 23.7 dB) |
+| lag_error, corr.lag_err_pct | at most 3 % over 8 seeds | 1.87 % (seed 1: 2.63 %) | 3.98 % | pending |
+| held_error, hold.err_pct | at most 3 % of FS | 4.75 % | | pending |
+| power_fast, power_slow, corr.power_mw | at most 1.5 and 0.5 mW | 1.16 mW | 0.354 mW | met (averaged from the first write in that run) |
+| pm_amp, stab.pm_amp_deg | at least 55 deg | 72.8 deg | 70.3 deg | pending: 32.3 deg at ss_cold |
+| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 70.3 deg | 71.7 deg | pending: ss_cold, fs_cold, sf_hot |
+| pm_loops, stab.pm_loops_deg | at least 45 deg | 38.5 deg | 31.4 deg | pending: conveyor loop |
+| startup, start.ready_us | at most 5 us | 0.61 us (1 us ramp) | | pending: the 100 us ramp stops early |
+| ripple, ripple.disturb_db | at most -40 dB | | | pending |
+| dr_60M (stretch), corr.dr_db | at least 21 dB | 23.16 dB | | printed |
+
+The correlation and hold figures come from `make test` on a clean clone at commit c4ca0bb, which was stopped
+after its correlation and hold runs; the stability and start-up figures come from `signoff sim` runs of the
+same testbenches at every corner; the 60 Mchip/s figure is from an earlier run with the first-cut cells. The
+model, logic and flow rows are not built yet. A whole sign-off had not been completed when this table was
+written, so `spec/table.md` of a CI run will replace it.
 
 ## Using it
 
