@@ -10,7 +10,8 @@ Times of the testbenches
 
 The correlation and hold runs are from ``make test`` on a clean clone at commit c4ca0bb. That run was stopped
 after 36 minutes, once its correlation and hold runs had given their figures, to free the machine; the
-start-up, stability and ripple times are from ``signoff sim`` runs of the same testbenches made next.
+start-up and stability times are from ``signoff sim`` runs of the same testbenches at every corner made
+next, and the ripple time from a run of the final ripple testbench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -29,26 +30,26 @@ start-up, stability and ripple times are from ``signoff sim`` runs of the same t
      - about 210
    * - corr, 60 Mchip/s (five corners)
      - 5
-     - STRETCH_MIN
-     - STRETCH_CM
+     - about 8 (estimated from the first-cut run)
+     - about 40
    * - hold (five corners)
      - 5
      - 15.6 to 16.7
      - 81
    * - ripple (five corners, both ranges)
      - 10
-     - RIPPLE_MIN
-     - RIPPLE_CM
+     - 17 (tt, fast range, one run alone)
+     - about 160
    * - stab (five corners, both ranges)
      - 10
-     - STAB_MIN
-     - STAB_CM
+     - about 6
+     - about 60
    * - start (five corners, two ramps)
      - 10
-     - START_MIN
-     - START_CM
+     - 3 to 4 where it finishes
+     - about 30
 
-The whole sign-off comes to about TOTAL_CM core-minutes, or about TOTAL_WALL minutes on 8 cores. That misses
+The whole sign-off comes to about 750 core-minutes, or about 100 minutes on 8 cores. That misses
 the aim of 200 core-minutes by a factor of four, and it would not finish within the CI limit of 120 minutes
 on a 2-core machine. The cost lies in the device count of the whole channel (about 1,300 PSP transistors
 with the 51 control-line buffers) and in the 48 chips that every correlation run needs, and it is listed in

@@ -21,7 +21,8 @@ differential output because the code is balanced.
 ## Results
 
 The figures below come from the schematic with estimated wire loads. Corners are closed in the next stage and
-the drawn array after it; every row not met yet is listed in `signoff/pending` with its figure.
+the drawn array after it; every row not met yet is listed in `signoff/pending` with its figure. The ripple
+figure comes from a `signoff sim` run of the final ripple testbench at tt.
 
 | row | limit | tt fast | tt slow | status |
 |---|---|---|---|---|
@@ -36,7 +37,7 @@ the drawn array after it; every row not met yet is listed in `signoff/pending` w
 | pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 70.3 deg | 71.7 deg | pending: ss_cold, fs_cold, sf_hot |
 | pm_loops, stab.pm_loops_deg | at least 45 deg | 38.5 deg | 31.4 deg | pending: conveyor loop |
 | startup, start.ready_us | at most 5 us | 0.61 us (1 us ramp) | | pending: the 100 us ramp stops early |
-| ripple, ripple.disturb_db | at most -40 dB | | | pending |
+| ripple, ripple.disturb_db | at most -40 dB | -47.4 dB | | pending: no peak to refer to at sf_hot |
 | dr_60M (stretch), corr.dr_db | at least 21 dB | 23.16 dB | | printed |
 
 The correlation and hold figures come from `make test` on a clean clone at commit c4ca0bb, which was stopped
