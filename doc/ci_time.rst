@@ -30,26 +30,26 @@ next, and the ripple time from a run of the final ripple testbench at tt.
      - about 210
    * - corr, 60 Mchip/s (five corners)
      - 5
-     - about 8 (estimated from the first-cut run)
-     - about 40
+     - about 13 (estimated: 22 with the first-cut cells)
+     - about 65
    * - hold (five corners)
      - 5
      - 15.6 to 16.7
      - 81
    * - ripple (five corners, both ranges)
      - 10
-     - 17 (tt, fast range, one run alone)
-     - about 160
+     - 15.5 (tt, fast range)
+     - about 150
    * - stab (five corners, both ranges)
      - 10
-     - about 6
-     - about 60
+     - 1.4 to 6.7
+     - 47
    * - start (five corners, two ramps)
      - 10
-     - 3 to 4 where it finishes
-     - about 30
+     - 0.3 to 2.1 (five of the ten stop early)
+     - 14
 
-The whole sign-off comes to about 750 core-minutes, or about 100 minutes on 8 cores. That misses
+The whole sign-off comes to about 750 core-minutes, or about 95 to 100 minutes on 8 cores. That misses
 the aim of 200 core-minutes by a factor of four, and it would not finish within the CI limit of 120 minutes
 on a 2-core machine. The cost lies in the device count of the whole channel (about 1,300 PSP transistors
 with the 51 control-line buffers) and in the 48 chips that every correlation run needs, and it is listed in
