@@ -34,7 +34,7 @@ figure comes from a `signoff sim` run of the final ripple testbench at tt.
 | held_error, hold.err_pct | at most 3 % of FS | 4.75 % | | pending |
 | power_fast, power_slow, corr.power_mw | at most 1.5 and 0.5 mW | 1.16 mW | 0.354 mW | met (averaged from the first write in that run) |
 | pm_amp, stab.pm_amp_deg | at least 55 deg | 72.8 deg | 70.3 deg | pending: 32.3 deg at ss_cold |
-| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 70.3 deg | 71.7 deg | pending: ss_cold, fs_cold, sf_hot |
+| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 70.3 deg | 71.7 deg | pending: 39.7 deg at ss_cold |
 | pm_loops, stab.pm_loops_deg | at least 45 deg | 38.5 deg | 31.4 deg | pending: conveyor loop |
 | startup, start.ready_us | at most 5 us | 0.61 us (1 us ramp) | | pending: the 100 us ramp stops early |
 | ripple, ripple.disturb_db | at most -40 dB | -47.4 dB | | pending: no peak to refer to at sf_hot |
