@@ -1,10 +1,9 @@
 import os
-import sys
 
 import numpy as np
 
 from correlation import (MeasureError, chip_ends, dynamic_range_db, fitted_slope, lag_error_pct,
-                         peak_to_sidelobe_db, read_values, read_wrdata, sample)
+                         peak_to_sidelobe_db, read_values, read_wrdata, run_post, sample)
 
 CHIPS_RUN = 48
 FIRST_MEASURED = 16
@@ -35,8 +34,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except MeasureError as error:
-        print(f"corr: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("corr", main)

@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -115,3 +116,12 @@ def peak_to_sidelobe_db(y, first):
     if worst is None:
         raise MeasureError("no whole period measured")
     return max(worst, -99.0)
+
+
+def run_post(name, main):
+    # a post reads the run folder that signoff names, and any fault it finds fails the run
+    try:
+        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

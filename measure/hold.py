@@ -1,9 +1,8 @@
 import os
-import sys
 
 import numpy as np
 
-from correlation import MeasureError, read_values, read_wrdata, sample
+from correlation import read_values, read_wrdata, run_post, sample
 
 CELLS = 16
 START_CHIPS = 2
@@ -71,8 +70,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except MeasureError as error:
-        print(f"hold: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("hold", main)

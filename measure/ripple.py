@@ -1,10 +1,9 @@
 import math
 import os
-import sys
 
 import numpy as np
 
-from correlation import CHIPS, MeasureError, chip_ends, peaks, read_values, read_wrdata, sample
+from correlation import CHIPS, MeasureError, chip_ends, peaks, read_values, read_wrdata, run_post, sample
 
 CLEAN_FIRST = 16
 RIPPLE_FIRST = 32
@@ -38,8 +37,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except MeasureError as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("ripple", main)

@@ -1,7 +1,6 @@
 import os
-import sys
 
-from correlation import MeasureError
+from correlation import run_post
 from stability import phase_margin_deg, read_loop
 
 
@@ -14,8 +13,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except MeasureError as error:
-        print(f"stab: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("stab", main)

@@ -1,8 +1,7 @@
 import os
 import re
-import sys
 
-from correlation import MeasureError, read_values, read_wrdata
+from correlation import MeasureError, read_values, read_wrdata, run_post
 from settling import settle_time
 
 PORTS = ("ibconv", "ibmid", "ibamp", "ibcmi")
@@ -49,8 +48,4 @@ def main(folder, rtl):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."), "rtl/dowtap_seq.sv")
-    except MeasureError as error:
-        print(f"start: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("start", lambda folder: main(folder, "rtl/dowtap_seq.sv"))
