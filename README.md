@@ -9,12 +9,13 @@ fully differential current-to-voltage stage drives the 1 pF sampling load. Ambie
 differential output because the code is balanced.
 
 ```
- photodiode       +------------------------------- dowtap_core ------------------------------+
- iin -----------> | dowtap_conv --bus--+-- 16 x dowtap_cell --q-- dowtap_steer --+-- sump --+--> dowtap_iv --> outp
-                  | (I_pd - FS)        +-- dowtap_dump (read half)              +-- sumn --+    (ota, 2 x dowtap_rf,
-                  | dowtap_bias: J, ib*, vsum; rng divides the currents by 4               |     dowtap_cmi)   --> outn
-                  | kit buffers on vddd, one for each control line                          |
-                  +------------------------------------------------------------------------+
+            +------------------------------------ dowtap_core -------------------------------------+
+ photodiode |                                                                                      |
+ iin -----> | dowtap_conv --bus--+-- 16 x dowtap_cell --q-- dowtap_steer --+-- sump --+ dowtap_iv  | --> outp
+            | (I_pd - FS)        +-- dowtap_dump (read half)              +-- sumn --+ ota, 2 x rf | --> outn
+            | dowtap_bias: J, ib*, vsum; rng divides the currents by 4                 cmi         |
+            | kit buffers on vddd, one for each control line                                       |
+            +--------------------------------------------------------------------------------------+
  clk (4 x chip rate) --> dowtap_seq (SystemVerilog) --> wr[15:0] p[15:0] n[15:0] dump clr rng valid
 ```
 
