@@ -122,3 +122,14 @@ the sequencer's range request and its range output the same digital node, so the
 the slow runs measured the fast range with a slow input. The two nodes are separate. The post's check of the
 first write against the testbench's own timing caught the same fault from the other side: without the range
 change the clear after reset was one clock shorter than the slow testbench expects.
+
+The stability post read 399.7 degrees of common-mode margin at ss_cold, because the unwrapped phase of the
+loop gain climbed past +180 degrees before the crossover. A margin is now taken within one turn, which gives
+39.7 degrees there, and a unit test holds a loop whose phase reaches +220 degrees at crossover.
+
+The start-up testbench first stopped at 0.27 us of a 1 us ramp, with a time step too small at iin: the
+photodiode's 1 pF and its own 1.2 V bias pushed iin up with the supply while the conveyor was still off. The
+photodiode bias now ramps with the supplies and the light comes on only after the ramp, as the emitter is
+held off until then, and the step follows the ramp (a hundredth of it, at most 100 ns). The 1 us ramp then
+finishes at four corners; the 100 us ramp still stops at iin at four corners and the 1 us ramp at ff_hot,
+which is listed in signoff/pending.
