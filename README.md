@@ -47,6 +47,12 @@ same testbenches at every corner; the 60 Mchip/s figure is from an earlier run w
 model, logic and flow rows are not built yet. A whole sign-off had not been completed when this table was
 written, so `spec/table.md` of a CI run will replace it.
 
+![correlation at tt](doc/corr_tt.png)
+
+The output of the channel at tt in the fast range against the ideal correlation of the code, from the
+schematic in the run at commit c4ca0bb (`measure/plot_corr.py` on that run's `chips.txt`). The shaded chips
+fill the array; the peaks fall at chips 15, 31 and 47.
+
 ## Using it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the Icarus
