@@ -106,7 +106,7 @@ The Icarus shim of d_cosim carries 32 bits a port and hung with a 52-bit output 
 20 bits changed together. The sequencer's wrapper has four output ports of at most 16 bits.
 
 The event-driven sequencer made ngspice cut its truncation tolerance to 1, and a 30 ns stretch of the whole
-channel took 539 s of CPU. ``set xtrtol=7``, ``reltol=1e-3``, ``chgtol=1e-13`` and the KLU solver brought the
+channel took 539 s of CPU (the correlation deck at tt cut to 30 ns, first-cut cells). ``set xtrtol=7``, ``reltol=1e-3``, ``chgtol=1e-13`` and the KLU solver brought the
 same stretch to 58 s. The package inductors also rang at 2.3 GHz against the on-chip decoupling; the MIM
 decoupling capacitors carry a series rppd of about 40 Ohm to damp them.
 

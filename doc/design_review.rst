@@ -53,7 +53,8 @@ Findings of the first review
      - high
      - PMOS bias lines are referred and decoupled to vdda, NMOS lines to vssa, iin is regulated against vssa
        and the photodiode cathode has its own bias.
-     - Block runs at tt: dJ/dVdda 2.65 uS fast and 0.64 uS slow, mid-scale current 1.75 and 0.72 uS (limit
+     - AC runs of the first-cut bias block and conveyor alone at tt, made while they were designed and not
+       kept in the project: dJ/dVdda 2.65 uS fast and 0.64 uS slow, mid-scale current 1.75 and 0.72 uS (limit
        14 and 1.9 uS). Testbench ``ripple`` in both ranges, where the ripple starts after one clean code
        period and each chip is compared with the same chip of that period, which halves the run against a
        second channel without ripple. The AC run at five corners is open for the corner stage.
@@ -119,7 +120,8 @@ Cases of the second review
      - high
      - Each cell tells its steer when S1 and its bus switch are both open (rdy), and each steer tells its cell
        when both its switches are open (idle). Neither closes a switch without the other's signal.
-     - Block run with wr and p/n skewed by 1 ns both ways: no switch of a cell and its steer was ever closed
+     - Unit testbench of one cell, its steer and the dump, made while they were designed and not kept in
+       the project, with wr and p/n skewed by 1 ns both ways: no switch of a cell and its steer was ever closed
        together. The skewed case is not yet a testbench of the project.
    * - R2
      - A fitted transresistance follows a clipped peak and hides lost amplitude, so dr_slow can pass below

@@ -117,6 +117,7 @@ C {lab_pin.sym} 2000 490 0 1 {name=l65 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2000 550 0 1 {name=l66 sig_type=std_logic lab=vssa}
 T {nmos lines held to vssa} 1940 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {decouples vbnc to vssa} -60 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 750 0 1 {name=l67 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 0 810 0 1 {name=l68 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -126,6 +127,7 @@ C {lab_pin.sym} 420 750 0 1 {name=l71 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 420 780 0 1 {name=l72 sig_type=std_logic lab=vdda}
 T {rng complement} 340 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 780 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rng inverter, minimum size} 740 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 750 0 1 {name=l73 sig_type=std_logic lab=rngb}
 C {lab_pin.sym} 780 780 0 0 {name=l74 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 820 810 0 1 {name=l75 sig_type=std_logic lab=vssa}
@@ -137,6 +139,7 @@ C {lab_pin.sym} 1220 810 0 1 {name=l79 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 1220 780 0 1 {name=l80 sig_type=std_logic lab=vssa}
 T {passes vbn to the switched units in the fast range} 1140 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=MT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos half of the vbn switch} 1540 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 810 0 1 {name=l81 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 1580 780 0 0 {name=l82 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 1620 750 0 1 {name=l83 sig_type=std_logic lab=vbn}
@@ -148,6 +151,7 @@ C {lab_pin.sym} 2020 810 0 1 {name=l87 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2020 780 0 1 {name=l88 sig_type=std_logic lab=vssa}
 T {turns the switched units off in the slow range} 1940 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {holds vbs to vssa while the units switch} -60 1090 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1010 0 1 {name=l89 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 0 1070 0 1 {name=l90 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1040 0 0 {name=Mibconvc l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -163,6 +167,7 @@ C {lab_pin.sym} 820 1070 0 1 {name=l97 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 1040 0 1 {name=l98 sig_type=std_logic lab=vssa}
 T {fixed unit, 2.5 uA} 740 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=Mibconvcs l=0.5u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the switched units} 1140 1090 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1010 0 1 {name=l99 sig_type=std_logic lab=ibconv}
 C {lab_pin.sym} 1180 1040 0 0 {name=l100 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 1070 0 1 {name=l101 sig_type=std_logic lab=ibconv_b}
@@ -186,6 +191,7 @@ C {lab_pin.sym} 20 1330 0 1 {name=l113 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 1300 0 1 {name=l114 sig_type=std_logic lab=vssa}
 T {fixed unit, 2.5 uA} -60 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mibmidcs l=0.5u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the switched units} 340 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1270 0 1 {name=l115 sig_type=std_logic lab=ibmid}
 C {lab_pin.sym} 380 1300 0 0 {name=l116 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 1330 0 1 {name=l117 sig_type=std_logic lab=ibmid_b}
@@ -209,6 +215,7 @@ C {lab_pin.sym} 1620 1330 0 1 {name=l129 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1620 1300 0 1 {name=l130 sig_type=std_logic lab=vssa}
 T {fixed unit, 2.5 uA} 1540 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=Mibampcs l=0.5u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the switched units} 1940 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 1270 0 1 {name=l131 sig_type=std_logic lab=ibamp}
 C {lab_pin.sym} 1980 1300 0 0 {name=l132 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2020 1330 0 1 {name=l133 sig_type=std_logic lab=ibamp_b}
@@ -232,6 +239,7 @@ C {lab_pin.sym} 820 1590 0 1 {name=l145 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 1560 0 1 {name=l146 sig_type=std_logic lab=vssa}
 T {fixed unit, 2.5 uA} 740 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=Mibcmics l=0.5u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the switched units} 1140 1610 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1530 0 1 {name=l147 sig_type=std_logic lab=ibcmi}
 C {lab_pin.sym} 1180 1560 0 0 {name=l148 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 1590 0 1 {name=l149 sig_type=std_logic lab=ibcmi_b}
@@ -255,6 +263,7 @@ C {lab_pin.sym} 20 1790 0 1 {name=l161 sig_type=std_logic lab=nj}
 C {lab_pin.sym} 20 1820 0 1 {name=l162 sig_type=std_logic lab=vdda}
 T {copy of the cell cascode} -60 1870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1820 0 0 {name=MJNc l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the fixed J units} 340 1870 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1790 0 1 {name=l163 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 1820 0 0 {name=l164 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 1850 0 1 {name=l165 sig_type=std_logic lab=nja}
@@ -266,6 +275,7 @@ C {lab_pin.sym} 820 1850 0 1 {name=l169 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 1820 0 1 {name=l170 sig_type=std_logic lab=vssa}
 T {2 fixed units, 5 uA} 740 1870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1820 0 0 {name=MJNcs l=0.5u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the switched J units} 1140 1870 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1790 0 1 {name=l171 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1180 1820 0 0 {name=l172 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 1850 0 1 {name=l173 sig_type=std_logic lab=njb}
@@ -287,6 +297,7 @@ C {lab_pin.sym} 20 2050 0 1 {name=l183 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 2080 0 1 {name=l184 sig_type=std_logic lab=vdda}
 T {sets the source device Vds near Vdsat + 60 mV} -60 2130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2080 0 0 {name=MPNc l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the fixed vbpc units} 340 2130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2050 0 1 {name=l185 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 380 2080 0 0 {name=l186 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 2110 0 1 {name=l187 sig_type=std_logic lab=npa}
@@ -298,6 +309,7 @@ C {lab_pin.sym} 820 2110 0 1 {name=l191 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 2080 0 1 {name=l192 sig_type=std_logic lab=vssa}
 T {fixed units} 740 2130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2080 0 0 {name=MPNcs l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the switched vbpc units} 1140 2130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2050 0 1 {name=l193 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1180 2080 0 0 {name=l194 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 2110 0 1 {name=l195 sig_type=std_logic lab=npb}
@@ -319,6 +331,7 @@ C {lab_pin.sym} 20 2310 0 1 {name=l205 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 2340 0 1 {name=l206 sig_type=std_logic lab=vdda}
 T {J pair copy} -60 2390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2340 0 0 {name=MVC l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of the cell cascode} 340 2390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2370 0 1 {name=l207 sig_type=std_logic lab=vsum}
 C {lab_pin.sym} 380 2340 0 0 {name=l208 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 2310 0 1 {name=l209 sig_type=std_logic lab=nv}

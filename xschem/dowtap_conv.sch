@@ -19,6 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
 T {FS input, Vdsat near 0.15 V at 10 uA} -60 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MDC l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode of the FS input, same l as the cell cascode} 340 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=ibmid}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=nmd}
@@ -46,6 +47,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2020 0 0 1 {name=l22 sig_type=std_logic lab=vdda}
 T {FS / 4 into the reference stack} 1940 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode of the sink bias branch} -60 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=vnb}
 C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=nmn}
@@ -63,11 +65,13 @@ C {lab_pin.sym} 820 290 0 1 {name=l33 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 260 0 1 {name=l34 sig_type=std_logic lab=vssa}
 T {replica of one Ib unit, 2.5 uA} 740 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MBP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bias branch for the cascode gates, FS/4} 1140 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 290 0 1 {name=l35 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 1180 260 0 0 {name=l36 sig_type=std_logic lab=ibmid}
 C {lab_pin.sym} 1220 230 0 1 {name=l37 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 260 0 1 {name=l38 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MBPC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {its cascode} 1540 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 290 0 1 {name=l39 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1580 260 0 0 {name=l40 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 1620 230 0 1 {name=l41 sig_type=std_logic lab=nmb}
@@ -101,6 +105,7 @@ C {lab_pin.sym} 1200 490 0 1 {name=l59 sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 1200 550 0 1 {name=l60 sig_type=std_logic lab=vssa}
 T {holds vnb against the iin swing through the Ib sink Cgd} 1140 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {decouples vpc to vdda} 1540 570 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1600 490 0 1 {name=l61 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1600 550 0 1 {name=l62 sig_type=std_logic lab=vpc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=MIB l=2u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
@@ -122,6 +127,7 @@ C {lab_pin.sym} 420 750 0 1 {name=l73 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 420 780 0 1 {name=l74 sig_type=std_logic lab=vdda}
 T {amplifier bias input} 340 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 780 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {decouples the ibconv diode to vdda} 740 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 750 0 1 {name=l75 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 800 810 0 1 {name=l76 sig_type=std_logic lab=ibconv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -137,11 +143,13 @@ C {lab_pin.sym} 1620 750 0 1 {name=l83 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1620 780 0 1 {name=l84 sig_type=std_logic lab=vdda}
 T {input pair, low input common mode} 1540 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=MA2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference side of the pair, matched to MA1} 1940 830 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 810 0 1 {name=l85 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 1980 780 0 0 {name=l86 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2020 750 0 1 {name=l87 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2020 780 0 1 {name=l88 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=ML1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, matched to ML2} -60 1090 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1010 0 1 {name=l89 sig_type=std_logic lab=rga}
 C {lab_pin.sym} -20 1040 0 0 {name=l90 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 20 1070 0 1 {name=l91 sig_type=std_logic lab=vssa}
