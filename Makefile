@@ -5,17 +5,19 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := dowtap_bias dowtap_conv dowtap_cell dowtap_steer dowtap_dump dowtap_dummy dowtap_ota dowtap_cmi dowtap_rf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-COSIM := build/cosim/dowtap_seq.vvp build/cosim/dowtap_seq_bench8.vvp build/cosim/dowtap_seq_bench64.vvp
+ARRAY_CELLS := dowtap_cell dowtap_steer dowtap_dump dowtap_dummy
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+COSIM := build/cosim/dowtap_seq.vvp build/cosim/dowtap_seq_fast.vvp build/cosim/dowtap_seq_slow.vvp
 
 BENCH ?= corr
 CORNER ?= tt
 CONFIG := signoff/dowtap.toml
 
-.PHONY: all netlists cosim stimulus sim unit test demo clean
+.PHONY: all netlists layout cosim stimulus sim unit test demo review xtrtol crossed clean
 
-all: netlists cosim stimulus
+all: netlists layout cosim stimulus
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/dowtap_array.spice
 
 # one --tcl option: xschem keeps only the last one given
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -24,22 +26,41 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt"; rm -f $@; exit 1; }
 
+# the array's schematic for LVS: its leaf cells and the SPICE level above them, less the estimated wire loads
+build/netlist/dowtap_array.spice: $(ARRAY_CELLS:%=build/netlist/%.spice) spice/dowtap_array.sp
+	cat $^ | grep -v '^xw_' > $@
+
+# the drawn array; Magic writes its generated devices beside it
+layout: build/layout/dowtap_array.mag
+
+build/layout/dowtap_array.mag: layout/dowtap_array.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dowtap_array.tcl > magic.out 2>&1
+	@grep -q '^<< end >>' $@ || { echo "$@: Magic wrote no layout, see build/layout/magic.out"; exit 1; }
+
 cosim: $(COSIM)
 
 build/cosim/dowtap_seq.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-# benches start from a settled operating point, so the clear after reset is cut to 8 clocks,
-# or to 64 in the slow range, where the bias must also settle from the reset range
-build/cosim/dowtap_seq_bench%.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
+# benches start from a settled operating point in their own range, so the clear after reset is cut to 8 clocks
+build/cosim/dowtap_seq_fast.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=$* -o $@ $^
+	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=8 -o $@ $^
 
-stimulus: benches/hold_stimulus.sp
+build/cosim/dowtap_seq_slow.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=8 -P dowtap_seq_cosim.RESET_RANGE=1 -o $@ $^
 
+stimulus: benches/hold_stimulus.sp benches/hold_stimulus_short.sp
+
+# the staircase and full-scale steps from each extreme; the short one has the staircase and one pass
 benches/hold_stimulus.sp: benches/gen_hold.py measure/hold.py
-	python3 benches/gen_hold.py $@
+	python3 benches/gen_hold.py $@ 3
+
+benches/hold_stimulus_short.sp: benches/gen_hold.py measure/hold.py
+	python3 benches/gen_hold.py $@ 2
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -47,13 +68,35 @@ sim: all
 unit:
 	python3 -m pytest -q tests
 
-# the whole sign-off; its last line is the verdict
+# the whole sign-off, the channel and then the drawn array; each ends in its verdict
 test: all unit
 	signoff run $(CONFIG)
+	signoff run signoff/dowtap_array.toml
 
+# one correlation at tt in the fast range and its plot; the post refuses a run that does not correlate
 demo: all
-	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --out build/demo
-	python3 measure/plot_corr.py build/demo/spec/corr/tt_slow_0.0 build/demo/corr_tt.png
+	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --out build/demo
+	python3 measure/plot_corr.py build/demo/spec/corr/tt_fchip_40000000.0_slow_0.0 build/demo/corr_tt.png
+
+# review runs outside the sign-off; each leaves spec/table.md and its logs under build/review
+CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold
+
+review: all
+	signoff sim $(CONFIG) op supply_ac --corner $(CORNERS) --at slow=0,1 --out build/review/dc
+	signoff sim $(CONFIG) skew --corner tt,sf_hot,fs_cold --at skew_write=0,1e-9 --at skew_steer=0,1e-9 --out build/review/skew
+
+# the correlation at the first channel's truncation tolerance, against the sign-off's
+xtrtol: all
+	signoff sim $(CONFIG) corr --corner $(CORNERS) --samples 0 --at slow=0,1 --at xtrtol=7 --out build/review/xtrtol7
+	signoff sim $(CONFIG) corr --corner $(CORNERS) --samples 0 --at slow=0,1 --at xtrtol=20 --out build/review/xtrtol20
+
+# each block's shortest testbench at the crossed corners, in both ranges where the testbench has them
+CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
+
+crossed: all
+	signoff sim benches/crossed.toml op stab --corner $(CROSSED) --at slow=0,1 --out build/review/crossed_dc
+	signoff sim benches/crossed.toml start --corner $(CROSSED) --at tramp=1u --out build/review/crossed_start
+	signoff sim benches/crossed.toml hold --corner $(CROSSED) --out build/review/crossed_hold
 
 clean:
 	rm -rf build

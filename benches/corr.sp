@@ -8,15 +8,17 @@ correlation of the standard input, whole channel with its sequencer
 .param tc={(1+3*slow)/fchip}
 .param tclk={tc/4}
 .param fs={10u/(1+3*slow)}
-.param nclear={8+56*slow}
-.param t0={(6+nclear+slow)*tclk}
+.param t0={14*tclk}
 .param tstop={t0+48*tc}
 .csparam tc={tc}
 .csparam t0={t0}
 .csparam fs={fs}
 .csparam tstop={tstop}
+.param xtrtol=20
+.csparam xtrtol_set={xtrtol}
 .csparam tstep={tc/50}
 .csparam tmeasure={t0+16*tc}
+.csparam write_delay=0
 .csparam vdda_set={vdd}
 .csparam vddd_set={vddd}
 
@@ -29,8 +31,8 @@ correlation of the standard input, whole channel with its sequencer
 
 * lone feedback network at the same corner and range, for the transresistance
 vrt_a rt_vdda 0 {vdd}
-vrt_sum rt_sum 0 0.35
-vrt_out rt_out 0 0.5
+vrt_sum rt_sum 0 0.45
+vrt_out rt_out 0 0.6
 vrt_rng rt_rng 0 {slow*vddd}
 xrt rt_vdda 0 rt_sum rt_out rt_rng dowtap_rf
 
@@ -41,8 +43,9 @@ xrt rt_vdda 0 rt_sum rt_out rt_rng dowtap_rf
 .option klu
 
 .control
-* keep the analog truncation tolerance that the event-driven sequencer would otherwise cut to 1
-set xtrtol=7
+* the event-driven sequencer would cut the truncation tolerance to 1; 20 keeps the chip-end outputs
+* within 0.1% of the peak of a run at 7 (make xtrtol)
+set xtrtol=$&xtrtol_set
 tran $&tstep $&tstop
 meas tran t_first_write when v(wr0)=0.6 rise=1
 meas tran i_vdda avg i(vsup_a) from=$&tmeasure to=$&tstop
@@ -56,7 +59,9 @@ echo "t0 = $&t0" > timing.txt
 echo "tc = $&tc" >> timing.txt
 echo "fs = $&fs" >> timing.txt
 echo "first_write = $&t_first_write" >> timing.txt
+echo "write_delay = $&write_delay" >> timing.txt
 echo "rt = $&rt" >> timing.txt
+rusage
 wrdata samples.txt v(outp) v(outn) xarray:sump#branch xarray:sumn#branch
 .endc
 .end

@@ -13,6 +13,7 @@ held current of every cell, written by the conveyor and read through the steerin
 .csparam tc={tc}
 .csparam fs={fs}
 .csparam tstop={tstop}
+.csparam passes={hold_passes}
 
 vclk clk_src 0 pulse(0 {vddd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_src clk 50
@@ -20,8 +21,8 @@ rclk clk_src clk 50
 .param supply_start=1 supply_ramp=1p
 .include benches/channel_body.sp
 
-.probe i(xarray:5) i(xarray:6) i(xarray:7)
-.save xarray:bus#branch xarray:sump#branch xarray:sumn#branch
+.probe i(xarray:5) i(xarray:6) i(xarray:7) i(xconv:6)
+.save xarray:bus#branch xarray:sump#branch xarray:sumn#branch xconv:ibmid#branch
 
 * KLU for the large matrix
 .option klu
@@ -30,6 +31,8 @@ rclk clk_src clk 50
 tran 0.5n $&tstop
 echo "tc = $&tc" > timing.txt
 echo "fs = $&fs" >> timing.txt
-wrdata samples.txt xarray:bus#branch xarray:sump#branch xarray:sumn#branch
+echo "passes = $&passes" >> timing.txt
+rusage
+wrdata samples.txt xarray:bus#branch xarray:sump#branch xarray:sumn#branch xconv:ibmid#branch
 .endc
 .end

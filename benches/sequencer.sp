@@ -1,6 +1,5 @@
 * sequencer in Icarus through d_cosim with a 150 ps clock-to-output delay, clock and reset through
-* 50 Ohm; the clear after reset is cut to 8 clocks, or to 64 in the slow range, where the bias must
-* also leave the range it has in reset
+* 50 Ohm; it leaves reset in the range of the run, and its clear after reset is cut to 8 clocks
 
 vclk clk_src 0 pulse(0 {vddd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_src clk 50
@@ -12,9 +11,9 @@ vrng rng_req 0 {slow*vddd}
 .model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 .if (slow > 0.5)
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dowtap_seq_bench64.vvp"] delay=150p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dowtap_seq_slow.vvp"] delay=150p
 .else
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dowtap_seq_bench8.vvp"] delay=150p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dowtap_seq_fast.vvp"] delay=150p
 .endif
 ain [clk rst_n en rng_req] [dclk drst den drngreq] to_logic
 aseq [dclk drst den drngreq]

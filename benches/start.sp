@@ -75,8 +75,8 @@ ipd kpd iin pwl(0 0 {tramp} 0 {tramp+100n} {fs})
 
 .include benches/channel_body.sp
 
-.probe i(xbias:6) i(xbias:7) i(xbias:8) i(xbias:9) i(xarray:1)
-.save xbias:ibconv#branch xbias:ibmid#branch xbias:ibamp#branch xbias:ibcmi#branch xarray:vdda#branch v(vsum)
+.probe i(xbias:5) i(xbias:6) i(xbias:7) i(xbias:8) i(xbias:9) i(xarray:1)
+.save xbias:ibconv#branch xbias:ibmid#branch xbias:ibamp#branch xbias:ibcmi#branch xbias:ibcas#branch xarray:vdda#branch v(vsum)
 
 * KLU for the large matrix
 .option klu
@@ -86,6 +86,7 @@ tran $&tstep $&tstop
 echo "tramp = $&tramp" > timing.txt
 echo "t_slow = $&t_slow" >> timing.txt
 echo "t_fast = $&t_fast" >> timing.txt
-wrdata samples.txt xbias:ibconv#branch xbias:ibmid#branch xbias:ibamp#branch xbias:ibcmi#branch xarray:vdda#branch v(vsum)
+rusage
+wrdata samples.txt xbias:ibconv#branch xbias:ibmid#branch xbias:ibamp#branch xbias:ibcmi#branch xbias:ibcas#branch xarray:vdda#branch v(vsum)
 .endc
 .end

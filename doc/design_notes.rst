@@ -133,3 +133,90 @@ photodiode bias now ramps with the supplies and the light comes on only after th
 held off until then, and the step follows the ramp (a hundredth of it, at most 100 ns). The 1 us ramp then
 finishes at four corners; the 100 us ramp still stops at iin at four corners and the 1 us ramp at ff_hot,
 which is listed in signoff/pending.
+
+Corner stage
+------------
+
+Figures in this part come from the block testbenches that were run while each block was designed, from the
+schematic, unless a note names a channel run.
+
+Write path
+~~~~~~~~~~
+
+The constant-voltage write was built first: one write amplifier held the bus at vsum through the writing
+cell's memory gate. Its loop runs through two high-impedance nodes, the gate line and the bus. A resistor in
+series with the gate capacitance never reached the memory gate, which sits behind S1 and its own capacitance,
+and the loop rang with a 20 ns period and 17 to 47 % of error. An RC network from the bus to vssa left 2 to 9 %
+of the step 11 ns after it. A linear model of the loop showed that 0.3 % in two ticks needs about 0.5 mS of DC
+conductance on the bus, which turns any offset into written current (1 mV on 2 kOhm is 5 % of FS). With 0.3 pF
+of conveyor on the bus, every compensated form missed the write by far, and held errors were 7 to 125 % of FS.
+
+A diode write without cascodes settled to 0.17 % (ss_cold) and 0.30 % (ff_hot) of a 2 FS step in two ticks,
+because the diode-connected memory device is itself the bus conductance: one pole and no DC error. The cell
+is therefore a diode write. Without a memory cascode a 1 um NMOS gave 10 to 23 % of static error, because q
+moves from Vgs(J + i) in write to vsum in hold. A plain cascode from a fixed bias left 2.1 % at ff_hot, and
+its best bias moved by 0.22 V over the corners. The memory cascode is regulated, and the static error from
+write to hold fell to 0.24 % of FS in the fast range.
+
+Doubling the gate capacitor against droop made the ss_cold write settle to 2.5 % instead of 0.54 %, because
+S1 has about 0.1 V of overdrive with the memory gate at 0.50 V and a 1.08 V supply, so R_S1 C_G matches the
+diode pole. It was reverted. The slow range at ff_hot holds 6.25 % of error after 16 chips, from about
+180 pA into each memory gate during the 1.6 us hold, most likely tunnelling through the S1 dummy, whose gate
+sits at vddd over the held gate.
+
+In the diode write the bus sits at the memory device's Vgs plus the bus switch's drop (0.36 to 0.55 V over the
+corners), not at vsum, so the conveyor's output resistance sets a gain error: 1 MOhm loses up to 0.9 % of 2 FS
+in the fast range and 4.5 % in the slow range. The 50 mV margin of every stacked device cannot hold for the
+memory device during a write at ff_hot (-83 mV fast), because q equals the memory gate there. The regulation
+keeps the static error small in spite of it.
+
+The drawn array has no resistor: the first cut of the dump filtered the cascode bias through 5 kOhm of rppd,
+which Magic writes without the EXTBlock layer. The PMOS diode on ibcas already sets a 20 kOhm source for the
+1 pF decoupling capacitor, so the resistor was removed and the diode's node is the cascode line.
+
+Bias block
+~~~~~~~~~~
+
+rppd moves only +170 ppm/K in this kit, so a beta multiplier follows mobility (J 16.1 to 20.3 uA in a first
+share of the currents). The reference adds a PTAT current nVt ln(8)/R1 and a CTAT current Vgs/R2 in one loop,
+and R1 and R2 were set for 0.4 % of movement from -20 to 85 C at tt. The start-up sensor at first held its
+kick on (its node stayed at 0.43 V), because a 2 um by 1 um device was too weak at 0.24 V; it is two 4 um by
+0.5 um devices with a 20 um long pull-up. The output diode's cascode was in triode at ff_hot while its units
+were in weak inversion; the units are 2 um by 4 um in strong inversion.
+
+Conveyor
+~~~~~~~~
+
+The first cut's gain was 1 to 3 % low in its own testbench: iin moved 15 to 25 mV over 0 to 2 FS and the sinks
+at iin, near their knee at 0.2 V, have gds/Id of about 0.6/V. Its regulating amplifier had a gain of about 1.5,
+so the 1 pF pole at iin was closed mostly by the cascode's own follower action, and in the slow range the loop
+gain stays under one.
+
+A second cut moved the mid-scale and keep-on sinks onto the bus and made the cascode a PMOS from iin, which sits
+0.23 to 0.37 V above the bus. With the bus held by a source it met its gain (within 0.11 %), settling and
+margins at every corner. In the channel the bus follows the writing cell's Vgs, and the correlation peak fell
+from 0.972 to 0.922 of 16 a at tt (lag error 7.8 % against 2.8 %, correlation testbench at tt, schematic).
+The channel keeps the first cut, and the second cut is kept out of the project until its sinks see a fixed
+voltage.
+
+Current-to-voltage stage
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two PMOS gate voltages take about 1.0 V of the 1.08 V supply at ss_cold, so the class-AB replica has no room
+for a current sink; its current is set by an rppd to vssa. Mixed NMOS widths in the mirrors gave a 3.4 to 1
+ratio instead of 2.5, and the outputs sat 37 mV above vsum with 12 uA in each Rf; every ratioed NMOS is now one
+2.5 um by 0.5 um unit with m. The common-mode feedback mirror of L 1 um put a pole near 80 MHz and the loop
+had 17 degrees; L 0.5 um, a Miller capacitor with its nulling resistor and 0.75 pF of Cf gave 58 degrees.
+
+The cmi's error amplifier had a loop gain of only 16 to 25 in the fast range, because NMOS loads sit on its
+gain node (NMOS gm/gds is about 37 even at L 4 um in this kit, against about 300 for PMOS). A folded cascode
+into an L 8 um PMOS mirror raised it to 84 to 266, but its margin while sinking 9.2 FS fell to 19 to 34
+degrees, because the floating NMOS turns off and the NMOS gate is then driven through the floating PMOS alone.
+That candidate was not taken.
+
+Over about 25 variants of the amplifier at ss_cold in the fast range, the settling of the output within one
+chip got worse as the differential margin rose (0.03 % at 45 degrees, 0.38 % at 54, 1.1 % at 62): the
+feedback factor has a pole near 25 MHz (Rf with Cf and the summing-node capacitance) and a zero near 58 MHz
+(Rf Cf), and a margin above 55 degrees leaves a 45 MHz ring of 7 to 10 %. The lever is in the feedback network
+or a faster output stage, not in the input stage, so the first cut stays and its margins at ss_cold and
+fs_cold stand in signoff/pending.

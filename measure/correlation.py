@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -77,36 +78,41 @@ def fitted_slope(current, voltage):
 
 
 def ideal(a, chips, code=CODE):
+    length = len(code)
     autocorr = autocorrelation(code)
     n = np.arange(chips)
-    return a * autocorr[(n - (CHIPS - 1)) % CHIPS]
+    return a * autocorr[(n - (length - 1)) % length]
 
 
 def lag_error_pct(y, a, first, code=CODE):
     expected = ideal(a, len(y), code)
-    return float(100 * np.max(np.abs(y[first:] - expected[first:])) / (CHIPS * a))
+    return float(100 * np.max(np.abs(y[first:] - expected[first:])) / (len(code) * a))
 
 
-def peaks(y, first):
+def peaks(y, first, length=CHIPS):
     n = np.arange(len(y))
-    index = [k for k in n[first:] if k % CHIPS == CHIPS - 1]
+    index = [k for k in n[first:] if k % length == length - 1]
     if not index:
         raise MeasureError("no peak lag among the measured chips")
     return np.array([y[k] for k in index])
 
 
-def dynamic_range_db(y, a, first):
-    smallest = float(np.min(peaks(y, first)))
+def dynamic_range_db(y, a, first, length=CHIPS):
+    smallest = float(np.min(peaks(y, first, length)))
     if smallest <= 0:
         return -99.0
     return 10 * math.log10(smallest**2 / a**2)
 
 
-def peak_to_sidelobe_db(y, first):
+def peak_gain(y, a, first, length=CHIPS):
+    return float(np.min(peaks(y, first, length))) / (length * a)
+
+
+def peak_to_sidelobe_db(y, first, length=CHIPS):
     worst = None
-    for start in range(first, len(y) - CHIPS + 1, CHIPS):
-        period = np.asarray(y[start:start + CHIPS])
-        peak_at = CHIPS - 1 - start % CHIPS
+    for start in range(first, len(y) - length + 1, length):
+        period = np.asarray(y[start:start + length])
+        peak_at = length - 1 - start % length
         peak = period[peak_at]
         sidelobe = np.max(np.abs(np.delete(period, peak_at)))
         if sidelobe == 0:
@@ -116,6 +122,18 @@ def peak_to_sidelobe_db(y, first):
     if worst is None:
         raise MeasureError("no whole period measured")
     return max(worst, -99.0)
+
+
+def cpu_seconds(folder):
+    # ngspice's rusage prints the CPU time of every analysis in the run
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, errors="replace") as handle:
+        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise MeasureError(f"{path}: no CPU time from rusage")
+    return float(found[-1])
 
 
 def run_post(name, main):

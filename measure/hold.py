@@ -2,11 +2,12 @@ import os
 
 import numpy as np
 
-from correlation import read_values, read_wrdata, run_post, sample
+from correlation import MeasureError, cpu_seconds, read_values, read_wrdata, run_post, sample
 
 CELLS = 16
 START_CHIPS = 2
 PASS_CHIPS = CELLS + 1
+REFUSE_FS = 0.1
 
 
 def staircase():
@@ -28,9 +29,9 @@ def passes():
     ]
 
 
-def schedule():
+def schedule(count=4):
     writes, reads = {}, {}
-    for number, (levels, before) in enumerate(passes()):
+    for number, (levels, before) in enumerate(passes()[:count]):
         for cell in range(CELLS):
             chip = START_CHIPS + PASS_CHIPS * number + cell
             writes[chip] = (cell, levels[cell], before)
@@ -38,27 +39,47 @@ def schedule():
     return writes, reads
 
 
-def chips():
-    writes, reads = schedule()
+def chips(count=4):
+    writes, reads = schedule(count)
     return max(list(writes) + list(reads)) + 1
 
 
-def held_errors(time, bus, sump, sumn, tc, fs):
+def held_errors(time, bus, sump, sumn, tc, fs, count=4):
     tick = tc / 4
-    writes, reads = schedule()
+    writes, reads = schedule(count)
     written, held = [], []
     for read_chip, (cell, write_chip) in sorted(reads.items()):
         start = read_chip * tc
-        one_way, other_way = sample(time, sump - sumn, [start + 3 * tick - 0.5e-9, start + 4 * tick - 0.5e-9])
+        one_way, other_way = sample(time, sump - sumn, [start + tick - 0.5e-9, start + 2 * tick - 0.5e-9])
         held.append((one_way - other_way) / 2)
         written.append(sample(time, bus, [write_chip * tc + 2 * tick - 0.5e-9])[0])
     return np.array(written) / fs, np.array(held) / fs
 
 
+def commanded(mid_scale, fs, count=4):
+    # the input is (1 + level) FS, and the conveyor takes away the mid-scale current probed in the run
+    writes, reads = schedule(count)
+    levels = np.array([writes[write_chip][1] for _, (_, write_chip) in sorted(reads.items())])
+    return (1 + levels) - mid_scale / fs
+
+
+def refuse_dead_writes(written, wanted):
+    # a dead bus or conveyor gives w = h = 0, which would otherwise read as a perfect cell
+    worst = int(np.argmax(np.abs(written - wanted)))
+    if abs(written[worst] - wanted[worst]) > REFUSE_FS:
+        raise MeasureError(f"read {worst}: written {written[worst]:.3f} FS against {wanted[worst]:.3f} FS commanded")
+
+
 def main(folder):
-    values = read_values(os.path.join(folder, "timing.txt"), ["tc", "fs"])
-    time, (bus, sump, sumn) = read_wrdata(os.path.join(folder, "samples.txt"), 3)
-    written, held = held_errors(time, bus, sump, sumn, values["tc"], values["fs"])
+    values = read_values(os.path.join(folder, "timing.txt"), ["tc", "fs", "passes"])
+    count = int(values["passes"])
+    if not 1 <= count <= len(passes()):
+        raise MeasureError(f"{count} passes, where the schedule has 1 to {len(passes())}")
+    time, (bus, sump, sumn, mid) = read_wrdata(os.path.join(folder, "samples.txt"), 4)
+    written, held = held_errors(time, bus, sump, sumn, values["tc"], values["fs"], count)
+    # the bias sinks the mid-scale current out of the conveyor's ibmid port
+    mid_scale = -float(np.mean(mid))
+    refuse_dead_writes(written, commanded(mid_scale, values["fs"], count))
     error = held - written
     gain, offset = np.polyfit(written, held, 1)
     print(f"err_pct = {100 * np.max(np.abs(error)):.4f}")
@@ -67,6 +88,8 @@ def main(folder):
     print(f"offset_pct = {100 * offset:.4f}")
     print(f"gain_err_pct = {100 * (gain - 1):.4f}")
     print(f"written_span = {np.ptp(written):.4f}")
+    print(f"mid_scale_ua = {mid_scale * 1e6:.4f}")
+    print(f"cpu_s = {cpu_seconds(folder):.1f}")
 
 
 if __name__ == "__main__":

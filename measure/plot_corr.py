@@ -7,7 +7,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from correlation import ideal  # noqa: E402
+from correlation import ideal, peak_to_sidelobe_db  # noqa: E402
+
+FUNCTION_DB = 10
 
 
 def main(folder, path):
@@ -15,6 +17,9 @@ def main(folder, path):
     if not os.path.isfile(source):
         sys.exit(f"plot: {source} is missing; run the correlation testbench first")
     chip, y, _ = np.loadtxt(source, unpack=True)
+    ratio = peak_to_sidelobe_db(y, 16)
+    if ratio < FUNCTION_DB:
+        sys.exit(f"plot: the channel does not correlate, its peak stands {ratio:.1f} dB over the largest sidelobe")
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.bar(chip, ideal(1.0, len(chip)), color="0.85", label="ideal correlation")
     axes.plot(chip, y, "o-", color="tab:blue", markersize=3, label="channel output y/a")

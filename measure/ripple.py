@@ -3,10 +3,11 @@ import os
 
 import numpy as np
 
-from correlation import CHIPS, MeasureError, chip_ends, peaks, read_values, read_wrdata, run_post, sample
+from correlation import CHIPS, MeasureError, chip_ends, cpu_seconds, peaks, read_values, read_wrdata, run_post, sample
 
 CLEAN_FIRST = 16
-RIPPLE_FIRST = 32
+RIPPLE_START = 32
+RIPPLE_FIRST = RIPPLE_START + CHIPS
 
 
 def disturbance_db(y, ripple_chips, clean_first=CLEAN_FIRST, ripple_first=RIPPLE_FIRST):
@@ -34,6 +35,7 @@ def main(folder):
     instants = chip_ends(values["t0"], values["tc"], RIPPLE_FIRST + ripple_chips)
     y = sample(time, outp - outn, instants) / values["rt"]
     print(f"disturb_db = {disturbance_db(y, ripple_chips):.3f}")
+    print(f"cpu_s = {cpu_seconds(folder):.1f}")
 
 
 if __name__ == "__main__":

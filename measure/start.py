@@ -1,10 +1,10 @@
 import os
 import re
 
-from correlation import MeasureError, read_values, read_wrdata, run_post
+from correlation import MeasureError, cpu_seconds, read_values, read_wrdata, run_post
 from settling import settle_time
 
-PORTS = ("ibconv", "ibmid", "ibamp", "ibcmi")
+PORTS = ("ibconv", "ibmid", "ibamp", "ibcmi", "ibcas")
 TYPICAL = 10e-6
 FASTEST_CLOCK = 160e6
 VSUM_BAND = 2e-3
@@ -21,7 +21,7 @@ def clear_ticks(path):
 def main(folder, rtl):
     values = read_values(os.path.join(folder, "timing.txt"), ["tramp", "t_slow", "t_fast"])
     tramp, t_slow, t_fast = values["tramp"], values["t_slow"], values["t_fast"]
-    time, columns = read_wrdata(os.path.join(folder, "samples.txt"), 6)
+    time, columns = read_wrdata(os.path.join(folder, "samples.txt"), len(PORTS) + 2)
     *ports, j_total, vsum = columns
 
     ready = 0.0
@@ -44,6 +44,7 @@ def main(folder, rtl):
     print(f"vsum_ready_us = {vsum_ready * 1e6:.3f}")
     print(f"range_slow_us = {to_slow * 1e6:.3f}")
     print(f"range_fast_us = {to_fast * 1e6:.3f}")
+    print(f"cpu_s = {cpu_seconds(folder):.1f}")
     print(f"clear_margin_us = {(clear - max(ready, j_ready, vsum_ready, to_slow, to_fast)) * 1e6:.3f}")
 
 

@@ -2,7 +2,8 @@
 
 module dowtap_seq #(
     parameter logic [15:0] CODE = 16'b1001101011110000,
-    parameter int CLEAR_TICKS = 1024
+    parameter int CLEAR_TICKS = 1024,
+    parameter logic RESET_RANGE = 1'b0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -34,7 +35,7 @@ module dowtap_seq #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en_sync  <= 2'b00;
-      rng_sync <= 2'b00;
+      rng_sync <= {2{RESET_RANGE}};
     end else begin
       en_sync  <= {en_sync[0], en};
       rng_sync <= {rng_sync[0], rng_req};
@@ -49,7 +50,7 @@ module dowtap_seq #(
     if (!rst_n) begin
       clearing    <= 1'b1;
       clear_count <= '0;
-      rng         <= 1'b0;
+      rng         <= RESET_RANGE;
     end else if (clear_request) begin
       clearing    <= 1'b1;
       clear_count <= '0;
@@ -87,22 +88,47 @@ module dowtap_seq #(
   wire [15:0] selected = 16'd1 << pointer;
   wire [15:0] steered = clearing ? 16'd0 : ~(writing ? selected : 16'd0);
 
+  logic [15:0] p_rise, n_rise, window_rise;
+  logic [15:0] p_fall, n_fall, window_fall;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      wr    <= '0;
-      p     <= '0;
-      n     <= '0;
-      dump  <= 1'b1;
-      clr   <= 1'b1;
-      valid <= 1'b0;
+      wr          <= '0;
+      p_rise      <= '0;
+      n_rise      <= '0;
+      window_rise <= '0;
+      dump        <= 1'b1;
+      clr         <= 1'b1;
+      valid       <= 1'b0;
     end else begin
-      wr    <= writing ? selected : 16'd0;
-      p     <= steered & rotation;
-      n     <= steered & ~rotation;
-      dump  <= !writing;
-      clr   <= clearing;
-      valid <= filled[4];
+      wr          <= writing ? selected : 16'd0;
+      p_rise      <= steered & rotation;
+      n_rise      <= steered & ~rotation;
+      window_rise <= writing ? selected : 16'd0;
+      dump        <= !writing;
+      clr         <= clearing;
+      valid       <= filled[4];
     end
   end
+
+  // half a clock later, on the falling edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      p_fall      <= '0;
+      n_fall      <= '0;
+      window_fall <= '0;
+    end else begin
+      p_fall      <= p_rise;
+      n_fall      <= n_rise;
+      window_fall <= window_rise;
+    end
+  end
+
+  // A steer line turns on at the rising edge and off half a clock later, so a cell changing sides
+  // makes before it breaks. The cell being written leaves both lines low from the rising edge that
+  // starts its write until half a clock after the rising edge that ends it, so S1 opens before the
+  // cell leaves the bus.
+  assign p = (p_rise | p_fall) & ~(window_rise | window_fall);
+  assign n = (n_rise | n_fall) & ~(window_rise | window_fall);
 
 endmodule

@@ -4,57 +4,73 @@
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
-+ dump clr vbp vbpc
++ dump clr vbp ibcas
 
-* cells and steers, rdy and idle interlock each pair
-xcell0 vdda vssa vddd vssd bus q0 wr0 clr vbp vbpc rdy0 idle0 dowtap_cell
-xsteer0 vddd vssd q0 sump sumn p0 n0 rdy0 idle0 dowtap_steer
-xcell1 vdda vssa vddd vssd bus q1 wr1 clr vbp vbpc rdy1 idle1 dowtap_cell
-xsteer1 vddd vssd q1 sump sumn p1 n1 rdy1 idle1 dowtap_steer
-xcell2 vdda vssa vddd vssd bus q2 wr2 clr vbp vbpc rdy2 idle2 dowtap_cell
-xsteer2 vddd vssd q2 sump sumn p2 n2 rdy2 idle2 dowtap_steer
-xcell3 vdda vssa vddd vssd bus q3 wr3 clr vbp vbpc rdy3 idle3 dowtap_cell
-xsteer3 vddd vssd q3 sump sumn p3 n3 rdy3 idle3 dowtap_steer
-xcell4 vdda vssa vddd vssd bus q4 wr4 clr vbp vbpc rdy4 idle4 dowtap_cell
-xsteer4 vddd vssd q4 sump sumn p4 n4 rdy4 idle4 dowtap_steer
-xcell5 vdda vssa vddd vssd bus q5 wr5 clr vbp vbpc rdy5 idle5 dowtap_cell
-xsteer5 vddd vssd q5 sump sumn p5 n5 rdy5 idle5 dowtap_steer
-xcell6 vdda vssa vddd vssd bus q6 wr6 clr vbp vbpc rdy6 idle6 dowtap_cell
-xsteer6 vddd vssd q6 sump sumn p6 n6 rdy6 idle6 dowtap_steer
-xcell7 vdda vssa vddd vssd bus q7 wr7 clr vbp vbpc rdy7 idle7 dowtap_cell
-xsteer7 vddd vssd q7 sump sumn p7 n7 rdy7 idle7 dowtap_steer
-xcell8 vdda vssa vddd vssd bus q8 wr8 clr vbp vbpc rdy8 idle8 dowtap_cell
-xsteer8 vddd vssd q8 sump sumn p8 n8 rdy8 idle8 dowtap_steer
-xcell9 vdda vssa vddd vssd bus q9 wr9 clr vbp vbpc rdy9 idle9 dowtap_cell
-xsteer9 vddd vssd q9 sump sumn p9 n9 rdy9 idle9 dowtap_steer
-xcell10 vdda vssa vddd vssd bus q10 wr10 clr vbp vbpc rdy10 idle10 dowtap_cell
-xsteer10 vddd vssd q10 sump sumn p10 n10 rdy10 idle10 dowtap_steer
-xcell11 vdda vssa vddd vssd bus q11 wr11 clr vbp vbpc rdy11 idle11 dowtap_cell
-xsteer11 vddd vssd q11 sump sumn p11 n11 rdy11 idle11 dowtap_steer
-xcell12 vdda vssa vddd vssd bus q12 wr12 clr vbp vbpc rdy12 idle12 dowtap_cell
-xsteer12 vddd vssd q12 sump sumn p12 n12 rdy12 idle12 dowtap_steer
-xcell13 vdda vssa vddd vssd bus q13 wr13 clr vbp vbpc rdy13 idle13 dowtap_cell
-xsteer13 vddd vssd q13 sump sumn p13 n13 rdy13 idle13 dowtap_steer
-xcell14 vdda vssa vddd vssd bus q14 wr14 clr vbp vbpc rdy14 idle14 dowtap_cell
-xsteer14 vddd vssd q14 sump sumn p14 n14 rdy14 idle14 dowtap_steer
-xcell15 vdda vssa vddd vssd bus q15 wr15 clr vbp vbpc rdy15 idle15 dowtap_cell
-xsteer15 vddd vssd q15 sump sumn p15 n15 rdy15 idle15 dowtap_steer
+* cells and steers
+xcell0 vdda vssa vddd vssd bus q0 wr0 p0 n0 clr vbp ibcas dowtap_cell
+xsteer0 vddd vssa q0 sump sumn p0 n0 dowtap_steer
+xcell1 vdda vssa vddd vssd bus q1 wr1 p1 n1 clr vbp ibcas dowtap_cell
+xsteer1 vddd vssa q1 sump sumn p1 n1 dowtap_steer
+xcell2 vdda vssa vddd vssd bus q2 wr2 p2 n2 clr vbp ibcas dowtap_cell
+xsteer2 vddd vssa q2 sump sumn p2 n2 dowtap_steer
+xcell3 vdda vssa vddd vssd bus q3 wr3 p3 n3 clr vbp ibcas dowtap_cell
+xsteer3 vddd vssa q3 sump sumn p3 n3 dowtap_steer
+xcell4 vdda vssa vddd vssd bus q4 wr4 p4 n4 clr vbp ibcas dowtap_cell
+xsteer4 vddd vssa q4 sump sumn p4 n4 dowtap_steer
+xcell5 vdda vssa vddd vssd bus q5 wr5 p5 n5 clr vbp ibcas dowtap_cell
+xsteer5 vddd vssa q5 sump sumn p5 n5 dowtap_steer
+xcell6 vdda vssa vddd vssd bus q6 wr6 p6 n6 clr vbp ibcas dowtap_cell
+xsteer6 vddd vssa q6 sump sumn p6 n6 dowtap_steer
+xcell7 vdda vssa vddd vssd bus q7 wr7 p7 n7 clr vbp ibcas dowtap_cell
+xsteer7 vddd vssa q7 sump sumn p7 n7 dowtap_steer
+xcell8 vdda vssa vddd vssd bus q8 wr8 p8 n8 clr vbp ibcas dowtap_cell
+xsteer8 vddd vssa q8 sump sumn p8 n8 dowtap_steer
+xcell9 vdda vssa vddd vssd bus q9 wr9 p9 n9 clr vbp ibcas dowtap_cell
+xsteer9 vddd vssa q9 sump sumn p9 n9 dowtap_steer
+xcell10 vdda vssa vddd vssd bus q10 wr10 p10 n10 clr vbp ibcas dowtap_cell
+xsteer10 vddd vssa q10 sump sumn p10 n10 dowtap_steer
+xcell11 vdda vssa vddd vssd bus q11 wr11 p11 n11 clr vbp ibcas dowtap_cell
+xsteer11 vddd vssa q11 sump sumn p11 n11 dowtap_steer
+xcell12 vdda vssa vddd vssd bus q12 wr12 p12 n12 clr vbp ibcas dowtap_cell
+xsteer12 vddd vssa q12 sump sumn p12 n12 dowtap_steer
+xcell13 vdda vssa vddd vssd bus q13 wr13 p13 n13 clr vbp ibcas dowtap_cell
+xsteer13 vddd vssa q13 sump sumn p13 n13 dowtap_steer
+xcell14 vdda vssa vddd vssd bus q14 wr14 p14 n14 clr vbp ibcas dowtap_cell
+xsteer14 vddd vssa q14 sump sumn p14 n14 dowtap_steer
+xcell15 vdda vssa vddd vssd bus q15 wr15 p15 n15 clr vbp ibcas dowtap_cell
+xsteer15 vddd vssa q15 sump sumn p15 n15 dowtap_steer
 
-* bus replica during the read half
-xdump vdda vssa vddd vssd bus dump vbp vbpc dowtap_dump
+* bus replica during the read half; it also makes the cascode bias of the row on ibcas
+xdump vdda vssa vddd vssd bus dump vbp ibcas dowtap_dump
 
 * end dummies
 xdummy_left vdda vssa bus dowtap_dummy
 xdummy_right vdda vssa bus dowtap_dummy
 
-* wire loads, estimated for an 18-cell row at 12 um pitch
+* wire loads, estimated for an 18-slice row at 12 um pitch; the array's schematic for LVS leaves them out
 xw_bus bus vssa cparasitic c=60f
 xw_sump sump vssa cparasitic c=70f
 xw_sumn sumn vssa cparasitic c=70f
 xw_vbp vbp vdda cparasitic c=50f
-xw_vbpc vbpc vdda cparasitic c=50f
+xw_ibcas ibcas vdda cparasitic c=50f
 xw_clr clr vssd cparasitic c=50f
 xw_dump dump vssd cparasitic c=10f
+xw_q0 q0 vssa cparasitic c=5f
+xw_q1 q1 vssa cparasitic c=5f
+xw_q2 q2 vssa cparasitic c=5f
+xw_q3 q3 vssa cparasitic c=5f
+xw_q4 q4 vssa cparasitic c=5f
+xw_q5 q5 vssa cparasitic c=5f
+xw_q6 q6 vssa cparasitic c=5f
+xw_q7 q7 vssa cparasitic c=5f
+xw_q8 q8 vssa cparasitic c=5f
+xw_q9 q9 vssa cparasitic c=5f
+xw_q10 q10 vssa cparasitic c=5f
+xw_q11 q11 vssa cparasitic c=5f
+xw_q12 q12 vssa cparasitic c=5f
+xw_q13 q13 vssa cparasitic c=5f
+xw_q14 q14 vssa cparasitic c=5f
+xw_q15 q15 vssa cparasitic c=5f
 xw_p0 p0 vssd cparasitic c=15f
 xw_n0 n0 vssd cparasitic c=15f
 xw_wr0 wr0 vssd cparasitic c=15f

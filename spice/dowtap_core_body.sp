@@ -1,10 +1,10 @@
-xbias vdda vssa rng_d vbp vbpc ibconv ibmid ibamp ibcmi vsum dowtap_bias
+xbias vdda vssa rng_d vbp ibconv ibmid ibamp ibcmi ibcas vsum bref bref dowtap_bias
 xconv vdda vssa iin bus ibconv ibmid rg rg dowtap_conv
 xarray vdda vssa vddd vssd bus sump sumn
 + wr0_d wr1_d wr2_d wr3_d wr4_d wr5_d wr6_d wr7_d wr8_d wr9_d wr10_d wr11_d wr12_d wr13_d wr14_d wr15_d
 + p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d p8_d p9_d p10_d p11_d p12_d p13_d p14_d p15_d
 + n0_d n1_d n2_d n3_d n4_d n5_d n6_d n7_d n8_d n9_d n10_d n11_d n12_d n13_d n14_d n15_d
-+ dump_d clr_d vbp vbpc dowtap_array
++ dump_d clr_d vbp ibcas dowtap_array
 xiv vdda vssa sump sumn outp outn vsum rng_d ibamp ibcmi dowtap_iv
 
 * one kit buffer on vddd for each control line
@@ -69,3 +69,8 @@ xrdec_d vddd decd vssd rppd w=4u l=0.4u
 * bias and range lines
 xw_rng rng_d vssd cparasitic c=40f
 xw_vsum vsum vssa cparasitic c=40f
+xw_ibconv ibconv vssa cparasitic c=20f
+xw_ibmid ibmid vssa cparasitic c=20f
+xw_ibamp ibamp vssa cparasitic c=30f
+xw_ibcmi ibcmi vssa cparasitic c=30f
+xw_iin iin vssa cparasitic c=20f

@@ -5,6 +5,5 @@
 xota vdda vssa sumn sump outp outn vsum ibamp cmf cmf dowtap_ota
 xrfp vdda vssa sump outp rng dowtap_rf
 xrfn vdda vssa sumn outn rng dowtap_rf
-* carries the cells' common-mode current, so none flows in Rf
 xcmi vdda vssa sump sumn vsum ibcmi cml cml dowtap_cmi
 .ends

@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -6,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 
+import corr  # noqa: E402
 import correlation as c  # noqa: E402
 
 A = 7e-6
@@ -130,3 +132,79 @@ def test_values_reader(tmp_path):
     path.write_text("t0 = nothing\n")
     with pytest.raises(c.MeasureError):
         c.read_values(str(path), ["t0"])
+
+
+M_SEQUENCES = {7: "0010111", 15: "000111101011001"}
+
+
+@pytest.mark.parametrize("length", [7, 15])
+def test_m_sequences_have_flat_sidelobes(length):
+    code = M_SEQUENCES[length]
+    r = c.autocorrelation(code)
+    assert r[0] == length
+    assert set(r[1:]) == {-1}
+    y = c.ideal(A, 4 * length, code)
+    assert int(np.argmax(y[:length])) == length - 1
+    assert c.peak_to_sidelobe_db(y, length, length) == pytest.approx(20 * np.log10(length), abs=1e-6)
+    assert c.dynamic_range_db(y, A, length, length) == pytest.approx(20 * np.log10(length), abs=1e-6)
+    assert c.lag_error_pct(y, A, length, code) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("lag", [3, 11])
+def test_one_raised_sidelobe_sets_the_ratio(lag):
+    y = periodic(48)
+    y[16 + lag] = 8 * A
+    assert c.peak_to_sidelobe_db(y, 16) == pytest.approx(20 * np.log10(16 / 8), abs=1e-6)
+
+
+def test_peak_gain_shows_excess_gain():
+    y = 1.1 * periodic(48)
+    assert c.peak_gain(y, A, 16) == pytest.approx(1.1)
+    assert c.dynamic_range_db(y, A, 16) > 24.0824
+
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "corr_ideal")
+
+
+def kept_run(tmp_path):
+    for name in ("samples.txt", "timing.txt"):
+        shutil.copy(os.path.join(CASE, name), tmp_path / name)
+    shutil.copy(os.path.join(CASE, "ngspice_output.txt"), tmp_path / "run.log")
+    return tmp_path
+
+
+def test_kept_ngspice_output_gives_the_ideal_figures(tmp_path, capsys):
+    corr.main(str(kept_run(tmp_path)))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["psr_db"]) == pytest.approx(12.0412, abs=1e-3)
+    assert float(printed["dr_db"]) == pytest.approx(24.0824, abs=1e-3)
+    assert float(printed["lag_err_pct"]) == pytest.approx(0, abs=1e-3)
+    assert float(printed["peak_gain"]) == pytest.approx(1, abs=1e-4)
+    assert float(printed["rt_fit_ohm"]) == pytest.approx(3000, rel=1e-3)
+    assert float(printed["cpu_s"]) >= 0
+
+
+@pytest.mark.parametrize("line, text", [("first_write = 8.75e-08", "first_write = 8.95e-08"),
+                                         ("write_delay = 0", "write_delay = 2e-9"),
+                                         ("rt = 3000.0", "rt = 5.0"),
+                                         ("fs = 1e-05", "fs = ten")])
+def test_corr_post_refuses_a_wrong_run(tmp_path, line, text):
+    folder = kept_run(tmp_path)
+    timing = (folder / "timing.txt").read_text()
+    assert line in timing
+    (folder / "timing.txt").write_text(timing.replace(line, text))
+    with pytest.raises(c.MeasureError):
+        corr.main(str(folder))
+
+
+@pytest.mark.parametrize("damage", ["samples.txt", "run.log", "garble"])
+def test_corr_post_refuses_missing_or_garbled_output(tmp_path, damage):
+    folder = kept_run(tmp_path)
+    if damage == "garble":
+        rows = (folder / "samples.txt").read_text().splitlines()
+        rows[10] = rows[10].replace("e", "x", 1)
+        (folder / "samples.txt").write_text("\n".join(rows) + "\n")
+    else:
+        (folder / damage).unlink()
+    with pytest.raises(c.MeasureError):
+        corr.main(str(folder))

@@ -15,7 +15,7 @@ FS = 10e-6
 
 def traces(held_of):
     # bus current at the end of every write, and a sump - sumn difference that moves by 2 h when the read
-    # cell goes from sump to sumn
+    # cell goes from sump to sumn after tick 0 of its read chip
     writes, reads = hold.schedule()
     step = TC / 200
     time = np.arange(0, hold.chips() * TC + step, step)
@@ -27,10 +27,10 @@ def traces(held_of):
     for chip, (cell, write_chip) in reads.items():
         level = writes[write_chip][1]
         h = held_of(level) * FS
-        tick_two = (time >= chip * TC + TC / 2) & (time < chip * TC + 3 * TC / 4)
-        tick_three = (time >= chip * TC + 3 * TC / 4) & (time < (chip + 1) * TC)
-        difference[tick_two] += h
-        difference[tick_three] -= h
+        tick_zero = (time >= chip * TC) & (time < chip * TC + TC / 4)
+        tick_one = (time >= chip * TC + TC / 4) & (time < chip * TC + TC / 2)
+        difference[tick_zero] += h
+        difference[tick_one] -= h
     return time, bus, difference / 2, -difference / 2
 
 
@@ -72,9 +72,33 @@ def test_every_cell_steps_from_the_opposite_extreme():
     assert all(chip - write_chip == 16 for chip, (_, write_chip) in reads.items())
 
 
+def test_written_levels_match_their_commands():
+    time, bus, sump, sumn = traces(lambda w: w)
+    written, _ = hold.held_errors(time, bus, sump, sumn, TC, FS)
+    hold.refuse_dead_writes(written, hold.commanded(FS, FS))
+
+
+def test_dead_bus_is_refused():
+    time, bus, sump, sumn = traces(lambda w: 0 * w)
+    written, held = hold.held_errors(time, 0 * bus, sump, sumn, TC, FS)
+    assert np.max(np.abs(held - written)) == 0
+    with pytest.raises(MeasureError):
+        hold.refuse_dead_writes(written, hold.commanded(FS, FS))
+
+
+@pytest.mark.parametrize("mid_scale", [0.85 * FS, 1.15 * FS])
+def test_mid_scale_spread_is_not_refused(mid_scale):
+    # the conveyor takes away the mid-scale current it has, so the bus follows it
+    time, bus, sump, sumn = traces(lambda w: w)
+    written, _ = hold.held_errors(time, bus + (FS - mid_scale), sump, sumn, TC, FS)
+    hold.refuse_dead_writes(written, hold.commanded(mid_scale, FS))
+    with pytest.raises(MeasureError):
+        hold.refuse_dead_writes(written, hold.commanded(FS, FS))
+
+
 def test_garbled_samples_fail(tmp_path):
     (tmp_path / "timing.txt").write_text("tc = 2.5E-08\nfs = 1E-05\n")
-    (tmp_path / "samples.txt").write_text("0 1 0 2\n")
+    (tmp_path / "samples.txt").write_text("0 1 0 2 0 3 0 4\n")
     with pytest.raises(MeasureError):
         hold.main(str(tmp_path))
     (tmp_path / "samples.txt").unlink()

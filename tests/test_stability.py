@@ -36,11 +36,35 @@ def test_single_pole_loop_margin_is_ninety():
     assert phase_margin_deg(FREQUENCY, loop) == pytest.approx(90, abs=0.5)
 
 
-def test_margin_stays_within_one_turn():
-    # a loop whose phase climbs to +220 degrees at crossover has the margin of -140 degrees
+def test_phase_through_180_above_unity_gain_fails():
+    # the phase climbs to +220 degrees while the gain is still far above one
     lead = np.exp(1j * np.radians(np.clip(np.log10(FREQUENCY / 1e3) * 60, 0, 220)))
     loop = 1e9 / FREQUENCY * lead
-    assert phase_margin_deg(FREQUENCY, loop) == pytest.approx(40, abs=2)
+    assert phase_margin_deg(FREQUENCY, loop) <= 0
+
+
+def test_phase_through_180_at_a_gain_of_1000_fails():
+    # three poles at 10 kHz and two zeros at 1 MHz: -180 degrees near 17 kHz at a gain of about 1e8,
+    # then a single crossing at 1 GHz with about 90 degrees
+    s = 1j * FREQUENCY
+    loop = 1e9 / (1 + s / 1e4) ** 3 * (1 + s / 1e6) ** 2
+    assert phase_margin_deg(FREQUENCY, loop) <= 0
+
+
+def test_least_margin_over_every_crossing():
+    # a dominant pole crossing at 10 MHz with 90 degrees, then a resonance at 30 MHz (Q of 20) that takes
+    # the gain back above one; the last of three crossings comes after the resonance's phase turn
+    s = 1j * FREQUENCY
+    loop = 1e3 / (1 + s / 1e4) / (1 + s / (20 * 3e7) + (s / 3e7) ** 2)
+    above = np.abs(loop) > 1
+    assert np.count_nonzero(above[:-1] != above[1:]) == 3
+    assert phase_margin_deg(FREQUENCY, loop) < -45
+
+
+@pytest.mark.parametrize("order", [(1e4, 2e7), (2e7, 1e4)])
+def test_two_pole_margin_in_both_orders(order):
+    assert phase_margin_deg(FREQUENCY, two_poles(1000, *order)) == pytest.approx(
+        phase_margin_deg(FREQUENCY, two_poles(1000, 1e4, 2e7)), abs=1e-9)
 
 
 def test_positive_feedback_fails():
@@ -49,11 +73,27 @@ def test_positive_feedback_fails():
         phase_margin_deg(FREQUENCY, loop)
 
 
-def test_loop_without_crossover_fails():
-    with pytest.raises(MeasureError):
-        phase_margin_deg(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e4))
+def test_loop_that_never_falls_below_one_fails():
     with pytest.raises(MeasureError):
         phase_margin_deg(FREQUENCY, np.full(FREQUENCY.shape, 10 + 0j))
+
+
+def test_loop_below_one_everywhere_has_no_crossing():
+    from stability import NO_CROSSING
+    assert phase_margin_deg(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e4)) == NO_CROSSING
+    assert phase_margin_deg(FREQUENCY, -0.9 / (1 + 1j * FREQUENCY / 1e4) ** 3) == NO_CROSSING
+
+
+def test_gain_that_rises_through_one_fails():
+    with pytest.raises(MeasureError):
+        phase_margin_deg(FREQUENCY, 0.5 * (1 + 1j * FREQUENCY / 1e6))
+
+
+def test_garbled_loop_fails():
+    loop = 1000 / (1 + 1j * FREQUENCY / 1e4)
+    loop[5] = np.nan
+    with pytest.raises(MeasureError):
+        phase_margin_deg(FREQUENCY, loop)
 
 
 def test_reader(tmp_path):

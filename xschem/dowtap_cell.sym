@@ -32,20 +32,20 @@ T {q} -75 94 0 0 0.15 0.15 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=wr dir=in}
 L 7 -100 120 -80 120 {}
 T {wr} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=clr dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=p dir=in}
 L 7 -100 140 -80 140 {}
-T {clr} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=vbp dir=in}
+T {p} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=n dir=in}
 L 7 -100 160 -80 160 {}
-T {vbp} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=vbpc dir=in}
+T {n} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=clr dir=in}
 L 7 -100 180 -80 180 {}
-T {vbpc} -75 174 0 0 0.15 0.15 {}
-B 5 97.5 197.5 102.5 202.5 {name=rdy dir=out}
-L 7 80 200 100 200 {}
-T {rdy} 75 194 0 1 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=idle dir=in}
+T {clr} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=vbp dir=in}
+L 7 -100 200 -80 200 {}
+T {vbp} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=vbpc dir=in}
 L 7 -100 220 -80 220 {}
-T {idle} -75 214 0 0 0.15 0.15 {}
+T {vbpc} -75 214 0 0 0.15 0.15 {}
 T {@symname} 0 -45 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 265 0 0 0.2 0.2 {hcenter=true}

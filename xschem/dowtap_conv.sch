@@ -4,159 +4,163 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdda}
-C {iopin.sym} -400 -370 0 0 {name=p1 lab=vssa}
-C {iopin.sym} -400 -340 0 0 {name=p2 lab=iin}
-C {opin.sym} -400 -310 0 0 {name=p3 lab=iout}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=ibconv}
-C {iopin.sym} -400 -250 0 0 {name=p5 lab=ibmid}
-C {opin.sym} -400 -220 0 0 {name=p6 lab=rga}
-C {ipin.sym} -400 -190 0 0 {name=p7 lab=rgb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=nmd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibmid}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {FS input, Vdsat near 0.15 V at 10 uA} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MDC l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode of the FS input, same l as the cell cascode} 340 50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=ibmid}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=nmd}
-C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l9 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 800 30 0 1 {name=l10 sig_type=std_logic lab=ibmid}
-T {pmos gates held to vdda} 740 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MO l=1u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l11 sig_type=std_logic lab=nmo}
-C {lab_pin.sym} 1180 0 0 0 {name=l12 sig_type=std_logic lab=ibmid}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1220 0 0 1 {name=l14 sig_type=std_logic lab=vdda}
-T {2 FS = Ib - FS} 1140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MOC l=0.5u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l15 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=nmo}
-C {lab_pin.sym} 1620 0 0 1 {name=l18 sig_type=std_logic lab=vdda}
-T {cascode, keeps the gain error off the bus voltage} 1540 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MN l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 1 {name=l19 sig_type=std_logic lab=nmn}
-C {lab_pin.sym} 1980 0 0 0 {name=l20 sig_type=std_logic lab=ibmid}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2020 0 0 1 {name=l22 sig_type=std_logic lab=vdda}
-T {FS / 4 into the reference stack} 1940 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode of the sink bias branch} -60 310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=vnb}
-C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=nmn}
-C {lab_pin.sym} 20 260 0 1 {name=l26 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MRC l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 230 0 1 {name=l27 sig_type=std_logic lab=vnb}
-C {lab_pin.sym} 380 260 0 0 {name=l28 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 420 290 0 1 {name=l29 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 420 260 0 1 {name=l30 sig_type=std_logic lab=vssa}
-T {replica of one Mc unit} 340 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MR l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 230 0 1 {name=l31 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 780 260 0 0 {name=l32 sig_type=std_logic lab=vnb}
-C {lab_pin.sym} 820 290 0 1 {name=l33 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 820 260 0 1 {name=l34 sig_type=std_logic lab=vssa}
-T {replica of one Ib unit, 2.5 uA} 740 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MBP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias branch for the cascode gates, FS/4} 1140 310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 290 0 1 {name=l35 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 1180 260 0 0 {name=l36 sig_type=std_logic lab=ibmid}
-C {lab_pin.sym} 1220 230 0 1 {name=l37 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1220 260 0 1 {name=l38 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MBPC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {its cascode} 1540 310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 290 0 1 {name=l39 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1580 260 0 0 {name=l40 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 1620 230 0 1 {name=l41 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 1620 260 0 1 {name=l42 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MBC l=0.3u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 230 0 1 {name=l43 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1980 260 0 0 {name=l44 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 2020 290 0 1 {name=l45 sig_type=std_logic lab=nbc}
-C {lab_pin.sym} 2020 260 0 1 {name=l46 sig_type=std_logic lab=vssa}
-T {Mc units, weak inversion} 1940 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MBC2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l47 sig_type=std_logic lab=nbc}
-C {lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 520 0 1 {name=l50 sig_type=std_logic lab=vssa}
-T {weak device in triode, sets vref in both ranges} -60 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=MPC l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 550 0 1 {name=l51 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 380 520 0 0 {name=l52 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 420 490 0 1 {name=l53 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 420 520 0 1 {name=l54 sig_type=std_logic lab=vdda}
-T {pmos cascode gate} 340 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MPN l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 490 0 1 {name=l55 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 780 520 0 0 {name=l56 sig_type=std_logic lab=vnb}
-C {lab_pin.sym} 820 550 0 1 {name=l57 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 820 520 0 1 {name=l58 sig_type=std_logic lab=vssa}
-T {one Ib unit, 2.5 uA} 740 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 520 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 490 0 1 {name=l59 sig_type=std_logic lab=vnb}
-C {lab_pin.sym} 1200 550 0 1 {name=l60 sig_type=std_logic lab=vssa}
-T {holds vnb against the iin swing through the Ib sink Cgd} 1140 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {decouples vpc to vdda} 1540 570 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1600 490 0 1 {name=l61 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1600 550 0 1 {name=l62 sig_type=std_logic lab=vpc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=MIB l=2u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 490 0 1 {name=l63 sig_type=std_logic lab=iin}
-C {lab_pin.sym} 1980 520 0 0 {name=l64 sig_type=std_logic lab=vnb}
-C {lab_pin.sym} 2020 550 0 1 {name=l65 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2020 520 0 1 {name=l66 sig_type=std_logic lab=vssa}
-T {Ib = 3 FS, twelve units} 1940 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MC l=0.3u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l67 sig_type=std_logic lab=iout}
-C {lab_pin.sym} -20 780 0 0 {name=l68 sig_type=std_logic lab=rgb}
-C {lab_pin.sym} 20 810 0 1 {name=l69 sig_type=std_logic lab=iin}
-C {lab_pin.sym} 20 780 0 1 {name=l70 sig_type=std_logic lab=vssa}
-T {cascode, weak inversion for gm} -60 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=MBA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 810 0 1 {name=l71 sig_type=std_logic lab=ibconv}
-C {lab_pin.sym} 380 780 0 0 {name=l72 sig_type=std_logic lab=ibconv}
-C {lab_pin.sym} 420 750 0 1 {name=l73 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 420 780 0 1 {name=l74 sig_type=std_logic lab=vdda}
-T {amplifier bias input} 340 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 780 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {decouples the ibconv diode to vdda} 740 830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 750 0 1 {name=l75 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 800 810 0 1 {name=l76 sig_type=std_logic lab=ibconv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 810 0 1 {name=l77 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1180 780 0 0 {name=l78 sig_type=std_logic lab=ibconv}
-C {lab_pin.sym} 1220 750 0 1 {name=l79 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1220 780 0 1 {name=l80 sig_type=std_logic lab=vdda}
-T {10 uA tail} 1140 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=MA1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 810 0 1 {name=l81 sig_type=std_logic lab=rga}
-C {lab_pin.sym} 1580 780 0 0 {name=l82 sig_type=std_logic lab=iin}
-C {lab_pin.sym} 1620 750 0 1 {name=l83 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1620 780 0 1 {name=l84 sig_type=std_logic lab=vdda}
-T {input pair, low input common mode} 1540 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=MA2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reference side of the pair, matched to MA1} 1940 830 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 810 0 1 {name=l85 sig_type=std_logic lab=nl}
-C {lab_pin.sym} 1980 780 0 0 {name=l86 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2020 750 0 1 {name=l87 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2020 780 0 1 {name=l88 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=ML1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror load, matched to ML2} -60 1090 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1010 0 1 {name=l89 sig_type=std_logic lab=rga}
-C {lab_pin.sym} -20 1040 0 0 {name=l90 sig_type=std_logic lab=nl}
-C {lab_pin.sym} 20 1070 0 1 {name=l91 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 1040 0 1 {name=l92 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1040 0 0 {name=ML2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 1 {name=l93 sig_type=std_logic lab=nl}
-C {lab_pin.sym} 380 1040 0 0 {name=l94 sig_type=std_logic lab=nl}
-C {lab_pin.sym} 420 1070 0 1 {name=l95 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 420 1040 0 1 {name=l96 sig_type=std_logic lab=vssa}
-T {mirror load} 340 1090 0 0 0.15 0.15 {}
+C {iopin.sym} -400 -600 0 0 {name=p0 lab=vdda}
+C {iopin.sym} -400 -570 0 0 {name=p1 lab=vssa}
+C {iopin.sym} -400 -540 0 0 {name=p2 lab=iin}
+C {opin.sym} -400 -510 0 0 {name=p3 lab=iout}
+C {iopin.sym} -400 -480 0 0 {name=p4 lab=ibconv}
+C {iopin.sym} -400 -450 0 0 {name=p5 lab=ibmid}
+C {opin.sym} -400 -420 0 0 {name=p6 lab=rga}
+C {ipin.sym} -400 -390 0 0 {name=p7 lab=rgb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPM l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=ibmid}
+C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=ibmid}
+T {diode on the bias line, 10 uA} 90 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CM model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l5 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 600 30 0 1 {name=l6 sig_type=std_logic lab=ibmid}
+T {holds ibmid to vdda} 690 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPMF l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l7 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1220 30 0 1 {name=l8 sig_type=std_logic lab=vnf}
+C {lab_pin.sym} 1220 0 0 1 {name=l9 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=ibmid}
+T {one copy of ibmid} 1290 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNFC l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l11 sig_type=std_logic lab=vnf}
+C {lab_pin.sym} 1820 30 0 1 {name=l12 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1820 0 0 1 {name=l13 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=vcb}
+T {puts the diode drain at vref, as the sink's} 1890 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNF l=4u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l15 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2420 30 0 1 {name=l16 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2420 0 0 1 {name=l17 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2380 0 0 0 {name=l18 sig_type=std_logic lab=vnf}
+T {diode, low vdsat, long for low gds at iin} 2490 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=CNF model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -30 0 1 {name=l19 sig_type=std_logic lab=vnf}
+C {lab_pin.sym} 3000 30 0 1 {name=l20 sig_type=std_logic lab=vssa}
+T {holds vnf to vssa} 3090 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MSF l=4u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l21 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 20 250 0 1 {name=l22 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 220 0 1 {name=l23 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -20 220 0 0 {name=l24 sig_type=std_logic lab=vnf}
+T {mid-scale sink, copy of MNF} 90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 220 0 0 {name=MPK l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 190 0 1 {name=l25 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 620 250 0 1 {name=l26 sig_type=std_logic lab=ibconv}
+C {lab_pin.sym} 620 220 0 1 {name=l27 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 580 220 0 0 {name=l28 sig_type=std_logic lab=ibconv}
+T {diode on the bias line, 10 uA} 690 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 220 0 0 {name=CK model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 190 0 1 {name=l29 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1200 250 0 1 {name=l30 sig_type=std_logic lab=ibconv}
+T {holds ibconv to vdda} 1290 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 220 0 0 {name=MPKN l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 190 0 1 {name=l31 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 250 0 1 {name=l32 sig_type=std_logic lab=vnk}
+C {lab_pin.sym} 1820 220 0 1 {name=l33 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1780 220 0 0 {name=l34 sig_type=std_logic lab=ibconv}
+T {10 uA into the keep-on diode} 1890 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 220 0 0 {name=MNKC l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 190 0 1 {name=l35 sig_type=std_logic lab=vnk}
+C {lab_pin.sym} 2420 250 0 1 {name=l36 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2420 220 0 1 {name=l37 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2380 220 0 0 {name=l38 sig_type=std_logic lab=vcb}
+T {puts the diode drain at vref} 2490 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=MNK l=4u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 190 0 1 {name=l39 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3020 250 0 1 {name=l40 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3020 220 0 1 {name=l41 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2980 220 0 0 {name=l42 sig_type=std_logic lab=vnk}
+T {keep-on diode} 3090 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CNK model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 410 0 1 {name=l43 sig_type=std_logic lab=vnk}
+C {lab_pin.sym} 0 470 0 1 {name=l44 sig_type=std_logic lab=vssa}
+T {holds vnk to vssa} 90 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=MSK l=4u w=8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 410 0 1 {name=l45 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 620 470 0 1 {name=l46 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 620 440 0 1 {name=l47 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 580 440 0 0 {name=l48 sig_type=std_logic lab=vnk}
+T {keep-on sink, 2 FS, cascode never starves} 690 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=MPKS l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 410 0 1 {name=l49 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1220 470 0 1 {name=l50 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1220 440 0 1 {name=l51 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 440 0 0 {name=l52 sig_type=std_logic lab=ibconv}
+T {returns the keep-on current to the bus} 1290 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 440 0 0 {name=MPCB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 410 0 1 {name=l53 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 470 0 1 {name=l54 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 1820 440 0 1 {name=l55 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1780 440 0 0 {name=l56 sig_type=std_logic lab=ibconv}
+T {5 uA for the cascode bias} 1890 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 440 0 0 {name=MCB l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 410 0 1 {name=l57 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 2420 470 0 1 {name=l58 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2420 440 0 1 {name=l59 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2380 440 0 0 {name=l60 sig_type=std_logic lab=vcb}
+T {long diode, sets vref near 0.2 V} 2490 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 440 0 0 {name=MPT l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 410 0 1 {name=l61 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3020 470 0 1 {name=l62 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 3020 440 0 1 {name=l63 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2980 440 0 0 {name=l64 sig_type=std_logic lab=ibconv}
+T {10 uA tail} 3090 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MA1 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l65 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 20 690 0 1 {name=l66 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 660 0 1 {name=l67 sig_type=std_logic lab=tl}
+C {lab_pin.sym} -20 660 0 0 {name=l68 sig_type=std_logic lab=iin}
+T {input pair, well on the tail} 90 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 660 0 0 {name=MA2 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l69 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 620 690 0 1 {name=l70 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 620 660 0 1 {name=l71 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 580 660 0 0 {name=l72 sig_type=std_logic lab=vref}
+T {input pair, well on the tail} 690 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 660 0 0 {name=RA1 w=0.5u l=38u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 630 0 1 {name=l73 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1200 690 0 1 {name=l74 sig_type=std_logic lab=n1b}
+T {20 kOhm, gain near 1.5 above the doublet} 1290 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 660 0 0 {name=RB1 w=0.5u l=77u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 630 0 1 {name=l75 sig_type=std_logic lab=n1b}
+C {lab_pin.sym} 1800 690 0 1 {name=l76 sig_type=std_logic lab=vssa}
+T {40 kOhm more below the doublet, gain near 5} 1890 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 660 0 0 {name=CB1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 630 0 1 {name=l77 sig_type=std_logic lab=n1b}
+C {lab_pin.sym} 2400 690 0 1 {name=l78 sig_type=std_logic lab=vssa}
+T {bypasses RB1 above about 20 MHz} 2490 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=MNL l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 630 0 1 {name=l79 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 3020 690 0 1 {name=l80 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3020 660 0 1 {name=l81 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2980 660 0 0 {name=l82 sig_type=std_logic lab=vnk}
+T {takes half the branch current so n1 sits near 0.15 V} 3090 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RL2 w=0.5u l=58u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 850 0 1 {name=l83 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 0 910 0 1 {name=l84 sig_type=std_logic lab=vssa}
+T {keeps MA2 saturated near 0.15 V} 90 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MPS l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 850 0 1 {name=l85 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 620 910 0 1 {name=l86 sig_type=std_logic lab=rga}
+C {lab_pin.sym} 620 880 0 1 {name=l87 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 580 880 0 0 {name=l88 sig_type=std_logic lab=ibconv}
+T {10 uA follower bias} 690 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MSO l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 850 0 1 {name=l89 sig_type=std_logic lab=rga}
+C {lab_pin.sym} 1220 910 0 1 {name=l90 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 880 0 1 {name=l91 sig_type=std_logic lab=rga}
+C {lab_pin.sym} 1180 880 0 0 {name=l92 sig_type=std_logic lab=n1}
+T {follower, low impedance at the cascode gate} 1290 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 880 0 0 {name=MC l=0.3u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 850 0 1 {name=l93 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1820 910 0 1 {name=l94 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 1820 880 0 1 {name=l95 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 880 0 0 {name=l96 sig_type=std_logic lab=rgb}
+T {cascode, low vdsat between iin and the bus} 1890 840 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -20 -60 140 {}
-L 4 60 -20 60 140 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -20 -60 120 {}
+L 4 60 -20 60 120 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 L 7 -80 0 -60 0 {}
 T {vdda} -55 -6 0 0 0.15 0.15 {}
@@ -35,5 +35,5 @@ T {rga} 55 14 0 1 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=rgb dir=in}
 L 7 -80 100 -60 100 {}
 T {rgb} -55 94 0 0 0.15 0.15 {}
-T {@symname} 0 145 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 125 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}

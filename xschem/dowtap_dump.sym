@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdda dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdda} -75 -6 0 0 0.15 0.15 {}
@@ -32,8 +32,8 @@ T {dump} -75 94 0 0 0.15 0.15 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=vbp dir=in}
 L 7 -100 120 -80 120 {}
 T {vbp} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=vbpc dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=ibcas dir=inout}
 L 7 -100 140 -80 140 {}
-T {vbpc} -75 134 0 0 0.15 0.15 {}
+T {ibcas} -75 134 0 0 0.15 0.15 {}
 T {@symname} 0 -45 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 185 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 205 0 0 0.2 0.2 {hcenter=true}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -20 -60 120 {}
-L 4 60 -20 60 120 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 L 7 -80 0 -60 0 {}
 T {vdda} -55 -6 0 0 0.15 0.15 {}
@@ -26,20 +26,20 @@ T {inn} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=outp dir=out}
 L 7 -80 80 -60 80 {}
 T {outp} -55 74 0 0 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=outn dir=out}
-L 7 60 0 80 0 {}
-T {outn} 55 -6 0 1 0.15 0.15 {}
-B 5 77.5 17.5 82.5 22.5 {name=vcm dir=in}
-L 7 60 20 80 20 {}
-T {vcm} 55 14 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=ibamp dir=inout}
-L 7 60 40 80 40 {}
-T {ibamp} 55 34 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=cmfo dir=out}
-L 7 60 60 80 60 {}
-T {cmfo} 55 54 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=cmfi dir=in}
-L 7 60 80 80 80 {}
-T {cmfi} 55 74 0 1 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=outn dir=out}
+L 7 -80 100 -60 100 {}
+T {outn} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vcm dir=in}
+L 7 -80 120 -60 120 {}
+T {vcm} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=ibamp dir=inout}
+L 7 -80 140 -60 140 {}
+T {ibamp} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=cmfo dir=out}
+L 7 -80 160 -60 160 {}
+T {cmfo} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=cmfi dir=in}
+L 7 -80 180 -60 180 {}
+T {cmfi} -55 174 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 205 0 0 0.2 0.2 {hcenter=true}

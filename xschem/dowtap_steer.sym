@@ -8,15 +8,15 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 200 80 200 {}
-L 4 -80 -20 -80 200 {}
-L 4 80 -20 80 200 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vddd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vddd} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=vssd dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=vssa dir=inout}
 L 7 -100 20 -80 20 {}
-T {vssd} -75 14 0 0 0.15 0.15 {}
+T {vssa} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=q dir=inout}
 L 7 -100 40 -80 40 {}
 T {q} -75 34 0 0 0.15 0.15 {}
@@ -32,11 +32,5 @@ T {p} -75 94 0 0 0.15 0.15 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=n dir=in}
 L 7 -100 120 -80 120 {}
 T {n} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=rdy dir=in}
-L 7 -100 140 -80 140 {}
-T {rdy} -75 134 0 0 0.15 0.15 {}
-B 5 97.5 157.5 102.5 162.5 {name=idle dir=out}
-L 7 80 160 100 160 {}
-T {idle} 75 154 0 1 0.15 0.15 {}
 T {@symname} 0 -45 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 205 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module dowtap_seq_cosim #(
-    parameter int CLEAR_TICKS = 1024
+    parameter int CLEAR_TICKS = 1024,
+    parameter logic RESET_RANGE = 1'b0
 ) (
     input  logic [3:0]  inputs,
     output logic [15:0] wr,
@@ -12,7 +13,7 @@ module dowtap_seq_cosim #(
 
   // the shim passes 32 bits a port and hangs on wider ones, so the outputs stay split
   // in each port the first node listed in the deck is the top bit
-  dowtap_seq #(.CLEAR_TICKS(CLEAR_TICKS)) sequencer (
+  dowtap_seq #(.CLEAR_TICKS(CLEAR_TICKS), .RESET_RANGE(RESET_RANGE)) sequencer (
       .clk(inputs[3]),
       .rst_n(inputs[2]),
       .en(inputs[1]),
