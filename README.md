@@ -56,51 +56,62 @@ fill the array; the peaks fall at chips 15, 31 and 47.
 ## Using it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the Icarus
-d_cosim shim, xschem, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the
+d_cosim shim, xschem, Magic, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the
 project's sign-off tool. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | command | what it does |
 |---|---|
 | `make demo` | the correlation of the standard input at tt in the fast range, with a plot of the output against the ideal correlation in `build/demo/corr_tt.png` |
-| `make test` | the unit tests of the measurement code, then `signoff run signoff/dowtap.toml` |
+| `make test` | the unit tests of the measurement code, then `signoff run` on `signoff/dowtap.toml` and on `signoff/dowtap_array.toml` |
 | `make sim BENCH=corr CORNER=tt` | one testbench at one corner, while designing |
 | `make netlists` | the leaf cells' SPICE, written by xschem into `build/netlist` |
+| `make layout` | the array drawn by Magic into `build/layout` (never committed) |
+| `make review` | the review's operating-point, supply and skew runs at the corners, outside the sign-off |
+| `make crossed` | each block's shortest testbench at the crossed corners, outside the sign-off |
+| `make xtrtol` | the correlation at five corners with the truncation tolerance at 7 and at 20 |
 
 ## Blocks
 
 Leaf cells are xschem schematics and the levels above them are SPICE. The ports follow the architecture,
-with these additions: each loop that closes inside a leaf runs through a pair of ports that the level above
-joins, so a stability testbench can open it, and each cell and its steering element interlock.
+with these additions and changes: each loop that closes inside a leaf runs through a pair of ports that the
+level above joins, so a stability testbench can open it; the cell takes p and n for its bus switch; the
+dump makes the cells' cascode bias from ibcas.
 
-| block | ports | added ports |
+| block | ports | notes |
 |---|---|---|
-| dowtap_bias | vdda vssa rng vbp vbpc ibconv ibmid ibamp ibcmi vsum | |
+| dowtap_bias | vdda vssa rng vbp ibconv ibmid ibamp ibcmi ibcas vsum bra brb | bra, brb: the reference loop |
 | dowtap_conv | vdda vssa iin iout ibconv ibmid rga rgb | rga, rgb: regulation loop |
-| dowtap_cell | vdda vssa vddd vssd bus q wr clr vbp vbpc rdy idle | rdy (out): S1 and the bus switch are open; idle (in): the steer is open |
-| dowtap_steer | vddd vssd q sump sumn p n rdy idle | rdy (in), idle (out) |
-| dowtap_dump | vdda vssa vddd vssd bus dump vbp vbpc | |
-| dowtap_dummy | vdda vssa bus | end cell of the array, all devices off |
+| dowtap_cell | vdda vssa vddd vssd bus q wr p n clr vbp vbpc | diode write with a regulated memory cascode; the bus switch is closed while neither p, n nor clr is high |
+| dowtap_steer | vddd vssa q sump sumn p n | two NMOS switches; vssa is their body |
+| dowtap_dump | vdda vssa vddd vssd bus dump vbp ibcas | bus load during R, and the cascode bias line of the row on ibcas |
+| dowtap_dummy | vdda vssa bus | end cell of the row, all devices off |
 | dowtap_ota | vdda vssa inp inn outp outn vcm ibamp cmfo cmfi | cmfo, cmfi: common-mode loop |
 | dowtap_cmi | vdda vssa sump sumn vsum ibcmi loopout loopin | loopout, loopin: its own loop |
-| dowtap_rf | vdda vssa sum out rng | one side's Rf and Cf with the range switch, a leaf so that a testbench can measure R_T alone |
-| dowtap_array | vdda vssa vddd vssd bus sump sumn wr[0..15] p[0..15] n[0..15] dump clr vbp vbpc | |
+| dowtap_rf | vdda vssa sum out rng | one side's Rf and Cf with the range switch |
+| dowtap_array | vdda vssa vddd vssd bus sump sumn wr[0..15] p[0..15] n[0..15] dump clr vbp ibcas | drawn by layout/dowtap_array.tcl |
 | dowtap_iv | vdda vssa sump sumn outp outn vsum rng ibamp ibcmi | |
 | dowtap_core | vdda vssa vddd vssd iin outp outn rng wr[0..15] p[0..15] n[0..15] dump clr | |
 | dowtap_seq | clk rst_n en rng_req wr[15:0] p[15:0] n[15:0] dump clr rng valid | |
 
-The sequencer holds clr for 1024 clocks (6.4 us at 160 MHz) after reset, while en is low, and after every
-range change, and valid rises 16 chips after clr is released. After a clock stop longer than a cell can hold
-its sample, en or rst_n must be pulsed.
+The sequencer writes cell k from the rising clock edge that starts its chip (S) to the one two ticks later
+(wr), keeps p[k] and n[k] low from S until half a clock after the write, and moves a steered cell from one
+summing node to the other by turning the new line on at a rising edge and the old one off half a clock later.
+S1 therefore opens half a clock before the cell leaves the bus, by construction. The clear holds for 1024
+clocks (6.4 us at 160 MHz) after reset, while en is low and after every range change, and valid rises 16
+chips after clr is released. After a clock stop longer than a cell can hold its sample, en or rst_n must be
+pulsed.
 
 ## Contents
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: dowtap_bias, dowtap_conv, dowtap_cell, dowtap_steer, dowtap_dump, dowtap_ota, dowtap_cmi, dowtap_rf |
+| `xschem/` | leaf cells: dowtap_bias, dowtap_conv, dowtap_cell, dowtap_steer, dowtap_dump, dowtap_dummy, dowtap_ota, dowtap_cmi, dowtap_rf |
 | `spice/` | levels above the leaves: dowtap_array, dowtap_iv, dowtap_core |
+| `layout/` | the Magic Tcl script that draws dowtap_array |
 | `rtl/` | dowtap_seq, the pointer, code rotation, clear and range logic |
-| `benches/` | ngspice testbenches, the sequencer's d_cosim wrapper and the testbench fixtures |
+| `benches/` | ngspice testbenches, the sequencer's d_cosim wrapper, the review testbenches and the crossed corners |
 | `measure/` | post-processing of the testbenches, with its tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, a kept ngspice output (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `signoff/` | the sign-off configurations of the channel and of the drawn array, the locked limits and the pending list |
 | `doc/` | design review table, design notes, CI time |
