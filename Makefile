@@ -13,7 +13,7 @@ BENCH ?= corr
 CORNER ?= tt
 CONFIG := signoff/dowtap.toml
 
-.PHONY: all netlists layout cosim stimulus sim unit test demo review xtrtol crossed clean
+.PHONY: all netlists layout plots cosim stimulus sim unit test demo review xtrtol crossed clean
 
 all: netlists layout cosim stimulus
 
@@ -37,6 +37,14 @@ build/layout/dowtap_array.mag: layout/dowtap_array.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dowtap_array.tcl > magic.out 2>&1
 	@grep -q '^<< end >>' $@ || { echo "$@: Magic wrote no layout, see build/layout/magic.out"; exit 1; }
+
+# the layout's pictures in doc/, from a GDS that Magic writes of the built array
+PYTHON_EXE ?= python3
+
+plots: build/layout/dowtap_array.mag
+	cd build/layout && printf 'load dowtap_array\ngds write dowtap_array.gds\nquit -noprompt\n' > gds.tcl && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) gds.tcl > gds.out 2>&1
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/dowtap_array.gds doc/array_layout.png doc/array_slices.png
 
 cosim: $(COSIM)
 

@@ -220,3 +220,56 @@ feedback factor has a pole near 25 MHz (Rf with Cf and the summing-node capacita
 (Rf Cf), and a margin above 55 degrees leaves a 45 MHz ring of 7 to 10 %. The lever is in the feedback network
 or a faster output stage, not in the input stage, so the first cut stays and its margins at ss_cold and
 fs_cold stand in signoff/pending.
+
+Testbenches and time
+~~~~~~~~~~~~~~~~~~~~
+
+ngspice's ``rusage totaltime`` printed nothing; a plain ``rusage`` prints ``Total analysis time``, which
+every post reads back from run.log and prints as ``cpu_s``.
+
+Nine tenths of a correlation run's CPU time is device evaluation (matrix load 365 of 407 s at tt in the fast
+range). Trials on that run, each against 399 to 412 s: a truncation tolerance of 40 gave 341 s and reltol 2e-3
+gave 327 s, but both moved the measured peak by 0.12 % of 16 a, so neither was kept. A print step of tc/20 in
+place of tc/50, trapezoidal integration, 2 kOhm between the logic load's buffers and their capacitors, and a
+10 ps output delay of the co-simulated sequencer gave 407, 411, 449 and 437 s. Without the logic load the
+run took 286 s, because its sharp clock edges set a third of the time points; the load stays (F8).
+
+Every ac analysis of the stability testbench computed its own operating point, with gmin stepping for the
+bias loop, and a run took 68 to 167 s. With ``option noopiter`` and ``option noopac`` it reuses one operating
+point and took 76 s. A ``foreach`` over the loops failed, because ngspice read ``$loop.txt`` and
+``@v$loop[acmag]`` as variables with suffixes; the loops are written out.
+
+The hold testbench first read each cell in ticks 2 and 3 of its read chip, while the cell written in that
+chip joined its summing node half a tick before the first sample; the reading is now in ticks 0 and 1, before
+that cell leaves the bus. A held current 2.3 % above the bus current at the end of the write remained at tt
+(4.82 % in all, against 0.79 % in the cell's own testbench with a source at each summing node).
+
+The class-AB replicas of the amplifier and of the cmi are set by rppd resistors, so their quiescent currents
+are not divided in the slow range, which draws 0.649 mW at tt. A sink of three bias units in place of each
+resistor, with the floating pair's wells on their sources, broke the slow-range operating point of the
+correlation testbench and took the common-mode margin of the amplifier to 0 at two corners; it was taken out.
+
+The stability post first took a loop's margin within one turn, which reads 40 degrees for a loop whose phase
+passes 180 degrees while its gain is far above one. It now takes the least margin over every unity-gain
+crossing and reports a loop whose phase reaches 180 degrees above unity gain as a margin of at most 0. A loop
+whose gain stays below one at every frequency (the conveyor's in the slow range, peak 0.46 at tt) cannot
+reach -1; it is reported as 180 degrees, with its peak gain printed beside it.
+
+Drawn array
+~~~~~~~~~~~
+
+The array is drawn by ``layout/dowtap_array.tcl`` from the kit's Magic device generators: one slice for each
+cell and its steer, with the dump and a dummy at each end, metal2 tracks in three channels, metal1 stubs from
+every terminal and metal3 risers between channels. Devices wider than 4 um are drawn as equal parallel
+pieces, which LVS merges.
+
+With the NMOS and PMOS rows over each other, drain and source stubs of the two rows that fell in one column
+shorted the slice; the PMOS row now starts where the NMOS row ends. A MIM capacitor's top plate was open in
+the GDS until TopMetal1 covered the whole plate and the TopVia1 region grew from 0.4 to 0.9 um, because Magic
+writes no cut into a smaller one. KLayout's deck then asked for 1.64 um of TopMetal1 width and 3.2 um of
+p-well between the vdda and vddd wells (NBL.c).
+
+With the extracted array the channel reaches no operating point, while the array alone does; 1 TOhm from
+every node to ground (``rshunt``) gives it one. The correlation at tt then reads psr 9.53 dB and a peak gain
+of 0.935, against 11.99 dB and 0.972 with the schematic. The channel's testbenches therefore keep the
+array's schematic, and the drawn array is judged in its own configuration.

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second set of cases was read from the plan and the
-specification later. Each finding below is part of the circuits and testbenches. The last column names the
-test or run that covers it and what it gave. Figures come from the schematic with estimated wire loads unless
-a row says otherwise, and each names the run that made it.
+The plan was reviewed before any circuit existed, a second set of cases was read from the plan and the
+specification later, and the first channel and the amended plan were reviewed before the corner stage. Each
+finding below is part of the circuits and testbenches. The last column names the test or run that covers it
+and what it gave. Figures come from the schematic with estimated wire loads unless a row says otherwise, and
+each names the run that made it. "tt runs" are ``signoff sim signoff/dowtap.toml BENCH --corner tt`` at
+commit bad1412; "the sign-off" is ``make test`` on a clean clone of that commit (doc/ci_time.rst).
 
 Findings of the first review
 ----------------------------
@@ -118,11 +120,11 @@ Cases of the second review
      - Steering is not interlocked with the write, so a p line that arrives 0.6 ns before wr falls connects
        a cell to a summing node with S1 still closed, and every sample is ruined.
      - high
-     - Each cell tells its steer when S1 and its bus switch are both open (rdy), and each steer tells its cell
-       when both its switches are open (idle). Neither closes a switch without the other's signal.
-     - Unit testbench of one cell, its steer and the dump, made while they were designed and not kept in
-       the project, with wr and p/n skewed by 1 ns both ways: no switch of a cell and its steer was ever closed
-       together. The skewed case is not yet a testbench of the project.
+     - The first channel interlocked each cell and its steer. The corner stage takes the order from clock
+       edges instead (C2, W8): wr falls on a rising edge, and p and n rise half a clock later, so the margin
+       is 3.1 ns in the fast range.
+     - Testbench ``skew`` (the correlation with wr and dump, or p and n, delayed by 1 ns) is built and run
+       by ``make review``; its runs are not recorded yet (signoff/pending, review_runs).
    * - R2
      - A fitted transresistance follows a clipped peak and hides lost amplitude, so dr_slow can pass below
        21 dB, and a wrong Rf segment cancels completely.
@@ -150,3 +152,186 @@ Cases of the second review
      - en low asserts clr and clears valid, and a full clear and refill follow when it rises. After a clock
        stop longer than the hold allows, the user must pulse en or rst_n.
      - The logic testbench is not built yet (listed in signoff/pending).
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - W1
+     - S1 and the bus switch at 1.08 V: a 0.13 um transmission gate has 0.01 to 0.12 V of overdrive at ss_cold
+       and the write time constant reaches 12 ns.
+     - high
+     - Every switch of the write path is an NMOS of L 0.3 um, and the cell is a diode write (doc/design_notes.rst,
+       write path). The constant-voltage write was built first and failed its settling.
+     - Cell testbench at five corners (made while it was designed, not kept): 0.03 to 0.54 % of 2 FS at the end
+       of W in the fast range, ss_cold the worst. Channel ``hold`` at tt: 4.82 %.
+   * - W2
+     - J and the mid-scale current follow temperature (15.5 to 26.2 uA for J), and the mid-scale current is
+       the difference of two currents.
+     - high
+     - One reference of a PTAT and a CTAT current; every port is a copy of it, and the mid-scale current is
+       one mirror of ibmid.
+     - Bias testbench at five corners (made while it was designed, not kept): J 18.85 to 21.57 uA and the
+       mid-scale current 9.43 to 10.65 uA (fast), -5.8 to +10.7 %.
+   * - W3
+     - J had 15 to 21 mV of margin at sf_hot and 44 to 46 mV at ss_cold.
+     - high
+     - J is 8 um by 1 um with a 16 um by 0.5 um cascode on the dump's cascode line.
+     - Cell DC runs at five corners: J and its cascode keep at least 69 mV.
+   * - W4
+     - The memory device and its cascode left saturation at the ends of the range.
+     - high
+     - A regulated memory cascode; the static error from write to hold is at most 0.24 % of FS (fast).
+     - Cell DC runs at five corners: the memory device itself has -83 mV (fast) at ff_hot during a write,
+       because q equals its gate there; the regulation keeps the error small. Not met as a margin (F9).
+   * - W5
+     - The conveyor loop had 31 to 38 degrees and settled in 31 ns.
+     - high
+     - The first cut of the corner stage (PMOS-input regulating pair, follower to the cascode gate) settles
+       to 0.04 to 0.29 % at 18.75 ns; a second cut with its sinks on the bus was not taken (design notes).
+     - ``stab`` at tt: conveyor loop 121 deg (fast), no unity-gain crossing in the slow range (peak loop gain
+       0.46). Corners from the sign-off.
+   * - W6
+     - Written at the bus voltage and read at vsum, a cell's output conductance leaves a level-dependent
+       error.
+     - medium
+     - Regulated memory cascode and a cascoded J.
+     - Cell testbench with vsum at 0.42 and 0.50 V: 0.83 and 0.73 % held error at tt.
+   * - W7
+     - The amplifier at 1.08 V: tails in triode, outputs 16 mV off vsum, 32 and 40 degrees at ss_cold.
+     - high
+     - A new amplifier: PMOS input pair with its well on its tail, L 0.4 um class-AB outputs, Miller
+       compensation with nulling resistors.
+     - ``stab`` at tt: 59 to 63 deg differential, 61 deg common mode (fast). Its own testbench: 53.6 and
+       52.6 deg at ss_cold and fs_cold, common mode 44 to 50 deg (signoff/pending).
+   * - W8
+     - The order at the end of W rested on N to P strength ratios.
+     - high
+     - The order comes from the sequencer's clock edges (R1).
+     - ``skew`` testbench (make review), not recorded yet.
+   * - V1
+     - A dead bus or conveyor gave w = h = 0 and read 0 %.
+     - high
+     - A written level more than 0.1 FS from its command (I_pd less the probed mid-scale current) fails the run.
+     - Unit tests: a dead bus is refused, a mid-scale current 15 % off either way is not.
+   * - V2
+     - The slow ripple window held clean samples.
+     - high
+     - The window starts once every cell has been written under ripple and spans one ripple period.
+     - Unit test of the window; ``ripple`` in the sign-off.
+   * - V3
+     - The margin used the first crossing only and took a phase through 180 degrees within one turn.
+     - high
+     - The least margin over every crossing, and at most 0 where the phase reaches 180 degrees above unity gain.
+     - Unit tests: three crossings with the last at about -80 deg, and a phase through 180 deg at a gain of 1e8.
+   * - V4
+     - dr_db rewards excess gain, and hold and correlation disagreed at ss_cold.
+     - medium
+     - ``corr.peak_gain`` is printed beside dr_db.
+     - Sign-off results (README). At tt 0.972 (fast) and 0.962 (slow).
+   * - V5
+     - pm_loops left out the bias block.
+     - medium
+     - The bias block has a break pair, opened in ``stab``.
+     - ``stab`` at tt: 86 deg.
+   * - V6
+     - Time-outs of 60 to 120 minutes.
+     - medium
+     - About twice each testbench's measured time (doc/ci_time.rst).
+     - The sign-off.
+   * - V7
+     - Noise is in no figure.
+     - medium
+     - dr_db is stated as noiseless; the estimate comes with the model.
+     - signoff/pending (noise).
+   * - V8
+     - Figures without their run.
+     - medium
+     - Every figure in the README and the pending list names its run.
+     - Reading the README and signoff/pending.
+   * - V9
+     - Missing tests: both orders, refusals, other sequences, a kept output.
+     - medium
+     - Added: m-sequences of 7 and 15 chips, a raised sidelobe, peak gain, refusals of the correlation post,
+       the kept ngspice output tests/cases/corr_ideal, and both orders for the stability and start-up posts.
+     - ``make unit``: 73 tests pass.
+   * - V10
+     - chgtol never compared, ideal stability supplies, the clear never simulated, missing wire loads.
+     - medium
+     - The stability testbench has the package supplies; wire loads on the bias lines, iin and the array's
+       cascode line. The chgtol comparison and a clear driven by the sequencer are not done.
+     - signoff/pending (review_runs).
+   * - V11
+     - The stability operating point converged only by the transient fallback.
+     - high
+     - The held gates are tied to the dump's memory gate, and the operating point is found once with gmin
+       stepping.
+     - ``stab`` at tt: gmin stepping completes in both ranges with the array's schematic.
+   * - V12
+     - Ripple runs stopped or read -18.7 dB.
+     - medium
+     - Rerun on the new channel.
+     - Sign-off results (README, signoff/pending).
+   * - C1
+     - 955 core-minutes, past CI's 120 minutes.
+     - high
+     - xtrtol 20 on the correlation and ripple testbenches, half the transistors, slow runs started in range.
+     - doc/ci_time.rst.
+   * - C2
+     - 814 of 1,181 transistors were logic-level interlocks and buffers.
+     - medium
+     - No interlock; 18 devices a cell (8 of them logic) and 2 a steer.
+     - Correlation at tt: 399 s of CPU (fast), against 16 minutes before.
+   * - C3
+     - The slow range spent 17.75 of 65.75 chips in its lead-in.
+     - medium
+     - The co-simulated sequencer leaves reset in the run's range (a bench build with RESET_RANGE), so both
+       ranges start 14 ticks before the first write.
+     - Correlation at tt in the slow range: 444 s of CPU.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - A1
+     - A vsum that follows the memory gate sits near 0.2 V at ff_hot.
+     - high
+     - vsum is 5 uA of the reference through an rppd ratio, 0.424 to 0.493 V over the corners.
+     - Bias testbench at five corners (not kept).
+   * - A2
+     - No break pairs for loops inside leaves, and no write amplifier block.
+     - high
+     - Break pairs in the bias block, conveyor, amplifier and cmi; the diode write needs no write amplifier.
+     - ``stab`` at tt in both ranges.
+   * - A3
+     - The hold text and the refusal did not agree with the staircase and the mid-scale spread.
+     - medium
+     - The refusal compares with I_pd less the probed mid-scale current.
+     - Unit tests of the refusal.
+   * - A4
+     - Gate tunnelling grows with the memory device's area.
+     - medium
+     - The memory device is 4 um by 0.3 um (1.2 um^2) on a 10 um by 10 um MIM.
+     - Cell testbench: 6.25 % after a 16-chip hold at ff_hot in the slow range, from about 180 pA into each
+       held gate, most likely through the S1 dummy (design notes).
+   * - A5
+     - The 200 core-minutes did not close on the plan's shares.
+     - medium
+     - As C1.
+     - doc/ci_time.rst.
