@@ -270,6 +270,8 @@ writes no cut into a smaller one. KLayout's deck then asked for 1.64 um of TopMe
 p-well between the vdda and vddd wells (NBL.c).
 
 With the extracted array the channel reaches no operating point, while the array alone does; 1 TOhm from
-every node to ground (``rshunt``) gives it one. The correlation at tt then reads psr 9.53 dB and a peak gain
+every node to ground (``rshunt``) gives it one. The correlation testbench in the slow range at ss_cold also
+failed its operating point with the schematic (gmin and source stepping and the transient fallback), so
+every configuration carries the shunt, which adds 1 pA at 1 V to a node. The correlation at tt then reads psr 9.53 dB and a peak gain
 of 0.935, against 11.99 dB and 0.972 with the schematic. The channel's testbenches therefore keep the
 array's schematic, and the drawn array is judged in its own configuration.

@@ -24,13 +24,15 @@ Findings of the first review
      - With the amplifier's output common mode at vdda/2 and the summing nodes at the write voltage, a DC
        current flows in each Rf that no block carries, the cmi saturates and the cells gain 1.5 to 4 % of error.
      - high
-     - The amplifier's output common mode is vsum, from the bias block's replica of a writing cell, so no DC
-       current flows in Rf.
-     - Testbench ``op`` at tt (``signoff sim signoff/dowtap.toml op --corner tt``, both ranges). Fast: 1.96 uA
-       in each Rf, cmi 20.5 uA into each summing node, summing-node common mode 0.57 mV above vsum. Slow:
-       0.12 uA in each Rf, cmi 7.5 uA, 15.7 mV above vsum, which misses the 5 mV bound. The cmi current is the
-       cells' own: the vsum replica has no memory cascode, so a held cell at vsum carries 2.5 uA (fast) more
-       than its J. Open for the corner stage, listed in signoff/pending.
+     - The amplifier's output common mode is vsum, a reference of the bias block that the cmi and the
+       summing nodes share, so no DC current flows in Rf.
+     - Testbench ``op`` at five corners in both ranges (``make review``, first line, at commit 7fc2ce2).
+       Output common mode minus vsum: -17.1 mV (ss_cold, fast) to +20.6 mV (ff_hot, slow); summing-node
+       common mode minus vsum: -37.3 mV (ff_hot, fast) to +5.4 mV (tt, fast); current in each Rf: -3.9 uA
+       (ss_cold, fast) to +16.0 uA (ff_hot, fast). These miss the 5 mV bound. In this operating point the cells
+       carry 116 uA (tt) to -138 uA (ff_hot) of common-mode current on each node, because their held gates are
+       tied to the dump's, whose current the conveyor's DC state sets; the testbench does not yet hold the
+       cells at i = 0.
    * - F2
      - With one Rf in both ranges the slow range has a quarter of the swing, so the amplifier offset and the
        cmi imbalance are four times larger against its peak.
@@ -55,11 +57,10 @@ Findings of the first review
      - high
      - PMOS bias lines are referred and decoupled to vdda, NMOS lines to vssa, iin is regulated against vssa
        and the photodiode cathode has its own bias.
-     - AC runs of the first-cut bias block and conveyor alone at tt, made while they were designed and not
-       kept in the project: dJ/dVdda 2.65 uS fast and 0.64 uS slow, mid-scale current 1.75 and 0.72 uS (limit
-       14 and 1.9 uS). Testbench ``ripple`` in both ranges, where the ripple starts after one clean code
-       period and each chip is compared with the same chip of that period, which halves the run against a
-       second channel without ripple. The AC run at five corners is open for the corner stage.
+     - Testbench ``supply_ac`` (1 V on vdda, 1 MHz) at five corners in both ranges (``make review``, at
+       commit 7fc2ce2): a cell's J moves 2.5 to 3.8 uS (fast) and 0.76 to 1.08 uS (slow), the mid-scale
+       current 0.97 to 1.54 uS and 0.27 to 0.57 uS, against 14 and 1.9 uS. V(iin) moves 2.5 to 22.6 mV/V and
+       vsum 26 to 45 mV/V. Testbench ``ripple`` in the sign-off.
    * - F5
      - The cell budget covered only the fast range and left out droop, so the correlation error could reach
        4 % against 3 %.

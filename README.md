@@ -21,37 +21,50 @@ differential output because the code is balanced.
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads. Corners are closed in the next stage and
-the drawn array after it; every row not met yet is listed in `signoff/pending` with its figure. The ripple
-figure comes from a `signoff sim` run of the final ripple testbench at tt.
+The figures below come from `make test` on a clean clone of commit 7fc2ce2, the channel's configuration
+(`signoff/dowtap.toml`), simulated on the schematic with estimated wire loads at the five locked corners, in
+both ranges where the row has them. Every row not met is listed in `signoff/pending` with its figure. The drawn
+array's own figures follow the table.
 
-| row | limit | tt fast | tt slow | status |
-|---|---|---|---|---|
-| function_typ, corr.psr_db | at least 10 dB | 11.65 dB | | met |
-| function, corr.psr_db | at least 10 dB at every corner | 11.65 dB | | pending: -5.6 dB at sf_hot |
-| dr_fast, corr.dr_db | at least 21 dB | 23.92 dB | | pending: -43 dB at sf_hot |
-| dr_slow, corr.dr_db | at least 21 dB | | 23.73 dB | met at every corner (23.6 to 23.7 dB) |
-| lag_error, corr.lag_err_pct | at most 3 % over 8 seeds | 1.87 % (seed 1: 2.63 %) | 3.98 % | pending |
-| held_error, hold.err_pct | at most 3 % of FS | 4.75 % | | pending |
-| power_fast, power_slow, corr.power_mw | at most 1.5 and 0.5 mW | 1.16 mW | 0.354 mW | met (averaged from the first write in that run) |
-| pm_amp, stab.pm_amp_deg | at least 55 deg | 72.8 deg | 70.3 deg | pending: 32.3 deg at ss_cold |
-| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 70.3 deg | 71.7 deg | pending: 39.7 deg at ss_cold |
-| pm_loops, stab.pm_loops_deg | at least 45 deg | 38.5 deg | 31.4 deg | pending: conveyor loop |
-| startup, start.ready_us | at most 5 us | 0.61 us (1 us ramp) | | pending: the 100 us ramp stops early |
-| ripple, ripple.disturb_db | at most -40 dB | -47.4 dB | | pending: no peak to refer to at sf_hot |
-| dr_60M (stretch), corr.dr_db | at least 21 dB | 23.16 dB | | printed |
+| row | limit | worst | where | range over the runs | status |
+|---|---|---|---|---|---|
+| function_typ, corr.psr_db | at least 10 dB at tt | 11.99 dB | tt, fast | | met |
+| function, corr.psr_db | at least 10 dB | 11.93 dB | fs_cold, fast | 11.93 to 12.10 dB | met at every corner |
+| dr_fast, corr.dr_db | at least 21 dB | 23.75 dB | ff_hot | 23.75 to 24.13 dB | met at every corner |
+| dr_slow, corr.dr_db | at least 21 dB | 23.60 dB | sf_hot | 23.60 to 23.75 dB | met at every corner |
+| held_error, hold.err_pct | at most 3 % | 30.6 % | ss_cold | 4.54 to 30.6 % | pending |
+| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 5.97 % | tt, slow, sample 4 | 1.71 to 5.97 % | pending |
+| ripple, ripple.disturb_db | at most -40 dB | -27.7 dB | ss_cold, slow | -58.5 to -27.7 dB; no operating point at sf_hot, fast | pending |
+| pm_amp, stab.pm_amp_deg | at least 55 deg | 54.1 deg | fs_cold, fast | 54.1 to 85.5 deg; no value at ss_cold, fast | pending |
+| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 0 deg | fs_cold and sf_hot, fast | 0 to 68.6 deg; no value at ss_cold, fast | pending |
+| pm_loops, stab.pm_loops_deg | at least 45 deg | 46.9 deg | tt, slow | 46.9 to 82.1 deg; no value at ss_cold, fast | pending |
+| startup, start.ready_us | at most 5 us | 1.02 us | sf_hot, 1 us ramp | 0 to 1.02 us | met at every corner |
+| power_fast, corr.power_mw | at most 1.5 mW | 1.36 mW | tt | | met |
+| power_slow, corr.power_mw | at most 0.5 mW | 0.65 mW | tt | | pending |
+| dr_60M (stretch), corr.dr_db | at least 21 dB | 24.04 dB | ff_hot | 24.04 to 24.38 dB | printed |
 
-The correlation and hold figures come from `make test` on a clean clone at commit c4ca0bb, which was stopped
-after its correlation and hold runs; the stability and start-up figures come from `signoff sim` runs of the
-same testbenches at every corner; the 60 Mchip/s figure is from an earlier run with the first-cut cells. The
-model, logic and flow rows are not built yet. A whole sign-off had not been completed when this table was
-written, so `spec/table.md` of a CI run will replace it.
+The correlation peak is 0.940 to 1.035 of 16 a over all the correlation runs (corr.peak_gain), so dr_db is
+raised by at most 0.3 dB by excess gain. dr_db is noiseless, because devices are silent in transient; the noise estimate from .noise
+comes with the model. The model, logic and flow rows are not built yet.
+
+The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
+end, 1,224 um by 87 um (0.107 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). It
+has no DRC error in the kit's KLayout deck and matches its schematic in LVS (`signoff run
+signoff/dowtap_array.toml`, working tree at commit 7fc2ce2). Its held error on the extracted array at tt is
+10.1 % of FS, against 4.81 % on the schematic, and with the extracted array in the whole channel the
+correlation at tt reads 9.53 dB over the sidelobes; the channel's testbenches therefore keep the schematic.
 
 ![correlation at tt](doc/corr_tt.png)
 
-The output of the channel at tt in the fast range against the ideal correlation of the code, from the
+The output of the first channel at tt in the fast range against the ideal correlation of the code, from the
 schematic in the run at commit c4ca0bb (`measure/plot_corr.py` on that run's `chips.txt`). The shaded chips
-fill the array; the peaks fall at chips 15, 31 and 47.
+fill the array; the peaks fall at chips 15, 31 and 47. `make demo` draws the same plot of the present channel.
+
+![the drawn array](doc/array_layout.png)
+
+![the left dummy and the first slices](doc/array_slices.png)
+
+The drawn array and its first slices (`make plots`, from the layout built at commit 7fc2ce2).
 
 ## Using it
 
