@@ -52,7 +52,9 @@ Times of the testbenches
 
 The channel's specification took 2,912 s of wall time on 8 cores. The planted fault of the channel (one more
 correlation run at tt) and the drawn array's configuration (DRC, LVS, extraction, five hold runs on the
-extracted array and the layout fault) come on top; ARRAY_TIME
+extracted array and the layout fault) come on top. The array's configuration, run on its own in the working tree at commit 1e2ccb3, took 13 minutes of
+wall time for its specification: DRC 11 s, LVS 8 s, extraction 8 s, five hold runs of 693 to 725 s of CPU
+(59.3 core-minutes) and 34 s for the layout fault. The whole sign-off is therefore about 430 core-minutes.
 
 The whole sign-off misses the aim of 200 core-minutes by about a factor of two, and it is listed in
 signoff/pending. It fits CI's 120 minutes on 8 cores, but not on 2. A correlation run costs 400 to 450 s of

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit existed, a second set of cases was read
 specification later, and the first channel and the amended plan were reviewed before the corner stage. Each
 finding below is part of the circuits and testbenches. The last column names the test or run that covers it
 and what it gave. Figures come from the schematic with estimated wire loads unless a row says otherwise, and
-each names the run that made it. "tt runs" are ``signoff sim signoff/dowtap.toml BENCH --corner tt`` at
-commit bad1412; "the sign-off" is ``make test`` on a clean clone of that commit (doc/ci_time.rst).
+each names the run that made it. "tt runs" are ``signoff sim signoff/dowtap.toml BENCH --corner tt`` in the
+working tree before commit 7fc2ce2, with the same circuits; "the sign-off" is ``make test`` on a clean clone of
+commit 7fc2ce2 (doc/ci_time.rst).
 
 Findings of the first review
 ----------------------------
@@ -199,7 +200,7 @@ Review of the first channel
      - The first cut of the corner stage (PMOS-input regulating pair, follower to the cascode gate) settles
        to 0.04 to 0.29 % at 18.75 ns; a second cut with its sinks on the bus was not taken (design notes).
      - ``stab`` at tt: conveyor loop 121 deg (fast), no unity-gain crossing in the slow range (peak loop gain
-       0.46). Corners from the sign-off.
+       0.46). The sign-off: pm_loops 46.9 to 82.1 deg, no value at ss_cold in the fast range (signoff/pending).
    * - W6
      - Written at the bus voltage and read at vsum, a cell's output conductance leaves a level-dependent
        error.
@@ -211,8 +212,9 @@ Review of the first channel
      - high
      - A new amplifier: PMOS input pair with its well on its tail, L 0.4 um class-AB outputs, Miller
        compensation with nulling resistors.
-     - ``stab`` at tt: 59 to 63 deg differential, 61 deg common mode (fast). Its own testbench: 53.6 and
-       52.6 deg at ss_cold and fs_cold, common mode 44 to 50 deg (signoff/pending).
+     - The sign-off: pm_amp 54.1 (fs_cold, fast) to 85.5 deg; pm_amp_cm 0 deg at fs_cold and sf_hot in the
+       fast range, where the phase passes 180 degrees above unity gain, and 59.3 to 68.6 deg elsewhere; both
+       without a value at ss_cold in the fast range (signoff/pending).
    * - W8
      - The order at the end of W rested on N to P strength ratios.
      - high
@@ -237,7 +239,8 @@ Review of the first channel
      - dr_db rewards excess gain, and hold and correlation disagreed at ss_cold.
      - medium
      - ``corr.peak_gain`` is printed beside dr_db.
-     - Sign-off results (README). At tt 0.972 (fast) and 0.962 (slow).
+     - The sign-off: 0.940 to 1.035 over every correlation run. Hold and correlation no longer disagree in
+       sign at ss_cold, but the hold reads 30.6 % there on the staircase while the correlation meets dr.
    * - V5
      - pm_loops left out the bias block.
      - medium
@@ -275,17 +278,21 @@ Review of the first channel
      - high
      - The held gates are tied to the dump's memory gate, and the operating point is found once with gmin
        stepping.
-     - ``stab`` at tt: gmin stepping completes in both ranges with the array's schematic.
+     - ``stab`` at tt: gmin stepping completes in both ranges with the array's schematic. The sign-off still
+       notes the transient fallback in some correlation, ripple and stability runs, and the ripple run at
+       sf_hot in the fast range reaches no operating point.
    * - V12
      - Ripple runs stopped or read -18.7 dB.
      - medium
      - Rerun on the new channel.
-     - Sign-off results (README, signoff/pending).
+     - The sign-off: -58.5 to -44 dB at tt, ff_hot and sf_hot (slow) and fs_cold (fast); -28.0 and -27.7 dB at
+       ss_cold and -32.0 dB at fs_cold (slow); no operating point at sf_hot in the fast range
+       (signoff/pending).
    * - C1
      - 955 core-minutes, past CI's 120 minutes.
      - high
      - xtrtol 20 on the correlation and ripple testbenches, half the transistors, slow runs started in range.
-     - doc/ci_time.rst.
+     - doc/ci_time.rst: 364 core-minutes for the channel's sign-off (49 minutes on 8 cores), against 955.
    * - C2
      - 814 of 1,181 transistors were logic-level interlocks and buffers.
      - medium

@@ -50,9 +50,10 @@ comes with the model. The model, logic and flow rows are not built yet.
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
 end, 1,224 um by 87 um (0.107 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). It
 has no DRC error in the kit's KLayout deck and matches its schematic in LVS (`signoff run
-signoff/dowtap_array.toml`, working tree at commit 7fc2ce2). Its held error on the extracted array at tt is
-10.1 % of FS, against 4.81 % on the schematic, and with the extracted array in the whole channel the
-correlation at tt reads 9.53 dB over the sidelobes; the channel's testbenches therefore keep the schematic.
+signoff/dowtap_array.toml`, working tree at commit 1e2ccb3). Its held error on the extracted array is 9.7 %
+(fs_cold) to 39.9 % (ss_cold) of FS, 10.1 % at tt against 4.81 % on the schematic, and with the extracted
+array in the whole channel the correlation at tt reads 9.53 dB over the sidelobes; the channel's testbenches
+therefore keep the schematic.
 
 ![correlation at tt](doc/corr_tt.png)
 
