@@ -81,6 +81,7 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 | `make sim BENCH=corr CORNER=tt` | one testbench at one corner, while designing |
 | `make netlists` | the leaf cells' SPICE, written by xschem into `build/netlist` |
 | `make layout` | the array drawn by Magic into `build/layout` (never committed) |
+| `make plots` | the pictures of the drawn array in `doc/`, through KLayout's Python module (`PYTHON_EXE`) |
 | `make review` | the review's operating-point, supply and skew runs at the corners, outside the sign-off |
 | `make crossed` | each block's shortest testbench at the crossed corners, outside the sign-off |
 | `make xtrtol` | the correlation at five corners with the truncation tolerance at 7 and at 20 |
