@@ -50,7 +50,14 @@ Times of the testbenches
      -
      - 363.6
 
-The channel's specification took 2,912 s of wall time on 8 cores. The planted fault of the channel (one more
+The channel's specification took 2,912 s of wall time on 8 cores.
+
+The last whole run, ``.ci/run`` on a clean clone of commit 1e2ccb3 with an empty HOME, ended in SIGNOFF OPEN for
+both configurations, caught both planted faults and took 4,840 s of wall time on 8 cores. Its runs sum to
+524.3 core-minutes (``measure/cpu_time.py``): correlation 269.5, channel hold 57.0, ripple 108.4, stability
+26.1, start-up 7.2 and the drawn array's hold 56.1. Its first twelve minutes shared the machine with five
+other runs, so its correlation runs took 331 to 763 s against 275 to 489 s in the run above, and the channel's
+specification took 3,685 s; the fault run took 390 s and the array's configuration 13 minutes. The planted fault of the channel (one more
 correlation run at tt) and the drawn array's configuration (DRC, LVS, extraction, five hold runs on the
 extracted array and the layout fault) come on top. The array's configuration, run on its own in the working tree at commit 1e2ccb3, took 13 minutes of
 wall time for its specification: DRC 11 s, LVS 8 s, extraction 8 s, five hold runs of 693 to 725 s of CPU
