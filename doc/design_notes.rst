@@ -241,7 +241,9 @@ point and took 76 s. A ``foreach`` over the loops failed, because ngspice read `
 
 The hold testbench first read each cell in ticks 2 and 3 of its read chip, while the cell written in that
 chip joined its summing node half a tick before the first sample; the reading is now in ticks 0 and 1, before
-that cell leaves the bus. A held current 2.3 % above the bus current at the end of the write remained at tt
+that cell leaves the bus. The channel's hold testbench writes the staircase and one pass of full-scale steps
+from each extreme (69 chips, 518 to 572 s of CPU at the corners) in place of the first channel's two passes
+of steps to -0.9 FS; the drawn array's short testbench has the staircase and one pass. A held current 2.3 % above the bus current at the end of the write remained at tt
 (4.82 % in all, against 0.79 % in the cell's own testbench with a source at each summing node).
 
 The class-AB replicas of the amplifier and of the cmi are set by rppd resistors, so their quiescent currents
