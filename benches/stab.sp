@@ -82,7 +82,7 @@ op
 alter @vdm_p[acmag] = 1
 alter @vdm_n[acmag] = 1
 alter @vdm_n[acphase] = 180
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let tv = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
 let re = real(tv)
 let im = imag(tv)
@@ -92,7 +92,7 @@ alter @vdm_n[acmag] = 0
 alter @idm_p[acmag] = 1
 alter @idm_n[acmag] = 1
 alter @idm_n[acphase] = 180
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let idr = (i(vdm_p) - i(vdm_n))/2
 let ti = -idr/(idr + 1)
 let re = real(ti)
@@ -103,14 +103,14 @@ alter @idm_n[acmag] = 0
 
 * single-ended loops, each opened at its own pair
 alter @vcm[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let tv = -v(out_cm)/v(in_cm)
 let re = real(tv)
 let im = imag(tv)
 wrdata voltage_cm.txt re im
 alter @vcm[acmag] = 0
 alter @icm[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let ti = -i(vcm)/(i(vcm) + 1)
 let re = real(ti)
 let im = imag(ti)
@@ -118,14 +118,14 @@ wrdata current_cm.txt re im
 alter @icm[acmag] = 0
 
 alter @vcmi[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let tv = -v(out_cmi)/v(in_cmi)
 let re = real(tv)
 let im = imag(tv)
 wrdata voltage_cmi.txt re im
 alter @vcmi[acmag] = 0
 alter @icmi[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let ti = -i(vcmi)/(i(vcmi) + 1)
 let re = real(ti)
 let im = imag(ti)
@@ -133,14 +133,14 @@ wrdata current_cmi.txt re im
 alter @icmi[acmag] = 0
 
 alter @vconv[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let tv = -v(out_conv)/v(in_conv)
 let re = real(tv)
 let im = imag(tv)
 wrdata voltage_conv.txt re im
 alter @vconv[acmag] = 0
 alter @iconv[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let ti = -i(vconv)/(i(vconv) + 1)
 let re = real(ti)
 let im = imag(ti)
@@ -148,14 +148,14 @@ wrdata current_conv.txt re im
 alter @iconv[acmag] = 0
 
 alter @vbias[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let tv = -v(out_bias)/v(in_bias)
 let re = real(tv)
 let im = imag(tv)
 wrdata voltage_bias.txt re im
 alter @vbias[acmag] = 0
 alter @ibias[acmag] = 1
-ac dec 10 10k 3g
+ac dec 10 10 3g
 let ti = -i(vbias)/(i(vbias) + 1)
 let re = real(ti)
 let im = imag(ti)

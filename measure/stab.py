@@ -15,6 +15,7 @@ def main(folder):
         margins[loop] = phase_margin_deg(frequency, loop_gain)
         print(f"pm_{loop}_deg = {margins[loop]:.2f}")
         print(f"{loop}_peak_gain = {np.max(np.abs(loop_gain)):.4g}")
+        print(f"{loop}_phase_start_deg = {np.degrees(np.angle(loop_gain[0])):.1f}")
     print(f"pm_amp_cm_deg = {margins['cm']:.2f}")
     print(f"pm_loops_deg = {min(margins[loop] for loop in OTHER_LOOPS):.2f}")
     print(f"cpu_s = {cpu_seconds(folder):.1f}")

@@ -50,7 +50,8 @@ def phase_margin_deg(frequency, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360 * np.round(phase[0] / 360)
     if abs(phase[0]) > 90:
-        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees, which is not negative feedback")
+        # positive feedback with a gain above one at the lowest frequency: the operating point is unstable
+        return 0.0
 
     margins = []
     for k in crossings:

@@ -47,13 +47,16 @@ def test_least_margin_of_the_other_loops_in_either_place(tmp_path, capsys, worst
     assert float(printed["pm_loops_deg"]) == pytest.approx(float(printed[f"pm_{worst}_deg"]))
 
 
-def test_positive_feedback_loop_fails(tmp_path):
+def test_positive_feedback_loop_fails(tmp_path, capsys):
     for loop in ("amp", "cm") + stab.OTHER_LOOPS:
         write_loop(tmp_path, loop, 1000, 1e5)
     write_loop(tmp_path, "bias", -1000, 1e5)
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1.5\n")
-    with pytest.raises(MeasureError):
-        stab.main(str(tmp_path))
+    stab.main(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_bias_deg"]) <= 0
+    assert float(printed["pm_loops_deg"]) <= 0
+    assert float(printed["pm_amp_deg"]) > 55
 
 
 def start_run(folder, slow_port):

@@ -69,8 +69,7 @@ def test_two_pole_margin_in_both_orders(order):
 
 def test_positive_feedback_fails():
     loop = -1000 / (1 + 1j * FREQUENCY / 1e4)
-    with pytest.raises(MeasureError):
-        phase_margin_deg(FREQUENCY, loop)
+    assert phase_margin_deg(FREQUENCY, loop) <= 0
 
 
 def test_loop_that_never_falls_below_one_fails():
