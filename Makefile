@@ -91,6 +91,9 @@ CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold
 
 review: all
 	signoff sim $(CONFIG) op supply_ac --corner $(CORNERS) --at slow=0,1 --out build/review/dc
+	signoff sim $(CONFIG) iv_offset --corner tt --samples 8 --at slow=0,1 --out build/review/iv_offset
+	signoff sim $(CONFIG) bright --corner $(CORNERS) --at slow=0,1 --out build/review/bright
+	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --at logic=0,1,4 --out build/review/logic_load
 	signoff sim $(CONFIG) skew --corner tt,sf_hot,fs_cold --at skew_write=0,1e-9 --at skew_steer=0,1e-9 --out build/review/skew
 
 # the correlation at the first channel's truncation tolerance, against the sign-off's

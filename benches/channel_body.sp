@@ -73,7 +73,7 @@ rlogic_clr lclr clr 100
 rlogic_rng lrng rng 100
 
 * sequencer's switching load on vddd
-xlogic clk vddd vssd logic_load
+xlogic clk vddd vssd logic_load copies={logic}
 
 .include ../spice/dowtap_core_body.sp
 
