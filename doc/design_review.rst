@@ -27,21 +27,29 @@ Findings of the first review
      - high
      - The amplifier's output common mode is vsum, a reference of the bias block that the cmi and the
        summing nodes share, so no DC current flows in Rf.
-     - Testbench ``op`` at five corners in both ranges (``make review``, first line, at commit 7fc2ce2).
-       Output common mode minus vsum: -17.1 mV (ss_cold, fast) to +20.6 mV (ff_hot, slow); summing-node
-       common mode minus vsum: -37.3 mV (ff_hot, fast) to +5.4 mV (tt, fast); current in each Rf: -3.9 uA
-       (ss_cold, fast) to +16.0 uA (ff_hot, fast). These miss the 5 mV bound. In this operating point the cells
-       carry 116 uA (tt) to -138 uA (ff_hot) of common-mode current on each node, because their held gates are
-       tied to the dump's, whose current the conveyor's DC state sets; the testbench does not yet hold the
-       cells at i = 0.
+     - Testbench ``op`` at five corners in both ranges (``make review``, on the schematic at commit bcf2b95).
+       The testbench sets every cell to i = 0 with clr and the steers open, as reset does, then steers the
+       cells by the code and reads the idle state 300 ns after clr falls. Summing-node common mode minus vsum:
+       -4.4 mV (ss_cold, fast) to +8.0 mV (ff_hot, slow), within 5 mV except ff_hot in the slow range; output
+       common mode minus vsum: -17.2 mV (ss_cold, fast) to +20.9 mV (ff_hot, slow); current in each Rf: -3.7
+       uA (ss_cold, fast) to +2.2 uA (ff_hot, fast); cmi currents 0.5 to 8.6 uA. The output common mode is the
+       amplifier's own error (its common-mode loop), listed with pm_amp_cm. An earlier version of the
+       testbench tied the held gates to the dump's and read 116 uA of common-mode current at tt, which was the
+       testbench's state, not the channel's. In a first trial of the clear with the steers closed, the cells
+       took the summing-node voltage as their gate voltage and held 78 uA of common mode, which is why the
+       sequencer keeps p and n low during clr.
    * - F2
      - With one Rf in both ranges the slow range has a quarter of the swing, so the amplifier offset and the
        cmi imbalance are four times larger against its peak.
      - high
      - The range pin bypasses a 9 kOhm rppd segment with a switch at the summing-node end (dowtap_rf), Cf
        is kept, and the input pair is sized for sigma(Vos) near 1 mV.
-     - The current-to-voltage stage mismatch run (8 seeds, both ranges) is not built yet; lag_error at slow
-       covers it in part. Open for the corner stage.
+     - Testbench ``iv_offset`` (``make review``, on the schematic at commit bcf2b95): the bias block and the
+       current-to-voltage stage alone, no differential input, 8 mismatch seeds at tt. Output offset against
+       the standard peak 16 a: sigma 0.71 %, worst 1.23 % (fast); sigma 1.66 %, worst 3.02 % (slow), against
+       a share of 0.4 %. The offset is 2.4 mV sigma in the fast range and 5.6 mV in the slow range, so the
+       cmi imbalance through the 12 kOhm Rf dominates in the slow range. This is the main cause of the
+       lag_error misses over mismatch (signoff/pending).
    * - F3
      - In reset, in the first code period, after a stopped clock and across a range change, every q node
        floats and unwritten cells rail the amplifier.
@@ -96,8 +104,16 @@ Findings of the first review
      - medium
      - Every stacked device keeps 50 mV of Vds - Vdsat at I_pd = 2 FS, and a cell above 2 FS clips and
        recovers at its next write.
-     - The DC sweep at five corners is open for the corner stage. The block runs at tt found the cell's J
-       cascode in triode at q = 0.55 V and 1.08 V (listed in signoff/pending).
+     - Testbench ``bright`` (``make review``, on the schematic at commit bcf2b95): I_pd swept from 0 to 3 FS
+       on the conveyor and a writing cell, with a second cell that holds the written gate voltage with q at
+       vsum, at five corners in both ranges. The static held error stays within 0.18 % of FS up to 2 FS in
+       the fast range and within 1.0 % in the slow range (1.16 % at 3 FS, ff_hot); a cell above 2 FS does
+       not clip. Margins under 50 mV between 0 and 2 FS: the conveyor's cascode MC (-85 mV at ff_hot, -36
+       mV at sf_hot, -23 mV at tt in the fast range), the memory device MM (-92 mV at ff_hot slow, -77 mV at
+       ff_hot fast, -31 mV at sf_hot slow, 22 to 34 mV at tt), the memory cascode MMC (8 to 58 mV), the
+       source J in the slow range (5 to 11 mV) and the conveyor's sinks at hot corners in the slow range (-8
+       to -5 mV). The memory device sits at the same drain voltage in write and hold, so its triode region
+       costs little static error, but it lowers gm and slows the write. Open for the corner stage.
    * - F10
      - CI time had no budget, and a fine transient step alone made one run fifteen times slower.
      - high
