@@ -68,3 +68,31 @@ signoff/pending. It fits CI's 120 minutes on 8 cores, but not on 2. A correlatio
 CPU, against 11 to 17 minutes in the first channel, from half the transistors (no interlocks), xtrtol 20 and
 the slow range started in its own range. Nine tenths of a run is device evaluation, and the sharp edges of the
 logic's switching load set a third of its time points (doc/design_notes.rst, testbenches and time).
+
+Where a correlation run spends its time
+---------------------------------------
+
+A copy of the correlation run at tt in the fast range (commit e4087bf, the sign-off's deck with ``rusage all``,
+run alone) took 349 s of CPU: 61 s for the operating point and 288 s for the transient. The operating point
+fails Newton, both gmin stepping methods and source stepping before ngspice's transient fallback finds it,
+and it does so twice (9,753 iterations). The transient took 13,600 time points (2,328 rejected) and 46,239
+iterations, 5.6 ms each, of which 90 % is device evaluation. Over the 32 measured chips the accepted points
+gather at the eight clock edges of each chip, 15 to 24 points an edge, against 2 to 3 points in each 0.6 ns
+between them, so the clock's edges set about two thirds of the points.
+
+Trials on the same copy, each against the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - operating point from source stepping and the transient fallback alone (``optran 0 0 1``)
+     - 4,358 in place of 9,982 iterations for the operating point, 28 s in place of 45 s; the measured peak
+       moved by 0.04 % of 16 a and psr_db by 0.03 dB, because the start differs, so it was not kept
+   * - transient fallback alone (``optran 0 0 0``)
+     - fails with a time step too small
+   * - ``out_undef=0`` on the sequencer's bridges, so that the control lines start low
+     - the operating point still needs the fallback
+   * - abstol 1e-10 and vntol 1e-5
+     - 11,322 accepted points against 11,284, no saving
