@@ -98,7 +98,10 @@ Findings of the first review
        20 Ohm shared return between vssa and vssd. The stand-in is four kit clock buffers into 0.73 pF of
        MIM capacitors, sized by hand to draw about the 55 x 11 fJ a clock edge of the sequencer. The power
        rows count it.
-     - The runs with the load off, on and four times on are open for the corner stage.
+     - Testbench ``corr`` at tt in the fast range with the load off, on and four times on (``make review``,
+       on the schematic at commit bcf2b95): lag_err_pct 2.588, 2.776 and 3.086 %, dr_db 23.855, 23.838 and
+       23.810 dB, power 1.188, 1.361 and 1.882 mW. From off to on, lag_err grows by 0.19 % and dr_db falls by
+       0.02 dB, within 0.2 % and 0.2 dB; four times on adds 0.50 %, so the path is live.
    * - F9
      - At 1.08 V a bright chip pushes the PMOS source or the conveyor output out of saturation.
      - medium
@@ -359,3 +362,57 @@ Review of the amended plan
      - medium
      - As C1.
      - doc/ci_time.rst.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench was run once, outside CI, at corners that cross the specification's ranges
+(``make crossed``, benches/crossed.toml, on the schematic at commit e4087bf). The locked corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process, supply, temperature, passives
+   * - ss_cold_high
+     - ss, 1.32 V, -20 C, wcs
+   * - ss_hot_low
+     - ss, 1.08 V, 85 C, wcs
+   * - ff_hot_low
+     - ff, 1.08 V, 85 C, bcs
+   * - ff_cold_high
+     - ff, 1.32 V, -20 C, bcs
+   * - ss_passives_low
+     - ss, 1.08 V, -20 C, bcs
+   * - ff_passives_high
+     - ff, 1.32 V, 85 C, wcs
+
+Results against the rows they stand for:
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - result
+   * - ``start`` (1 us ramp)
+     - Every bias current within 5 % by 0.17 to 1.36 us (row startup 5 us); range changes 0.22 to 0.39 us,
+       clear margin 4.6 to 6.0 us. Met at all six.
+   * - ``op`` (both ranges, the idle state after the clear, at commit bcf2b95)
+     - Summing-node common mode minus vsum -5.4 to +8.7 mV, beyond 5 mV at ss_hot_low and ss_passives_low
+       (fast) and ff_hot_low, ff_cold_high and ff_passives_high (slow); output common mode minus vsum -25.1
+       mV (ss_passives_low, fast) to +21.0 mV (ff_passives_high, slow); Rf current up to -6.8 uA
+       (ss_passives_low, fast); cmi currents 0.3 to 9.7 uA. As at the locked corners, the output common
+       mode is the amplifier's own error.
+   * - ``stab`` (both ranges)
+     - At ss_cold_high in the fast range the operating point failed every method and the transient fallback
+       had not finished after 30 minutes. pm_amp_cm 0 deg (phase through 180 degrees above unity gain) at
+       ss_hot_low and ss_passives_low in the fast range, 50.0 deg at ss_passives_low slow; pm_amp 44.6 deg at
+       ss_passives_low fast; the cmi loop 41.1 deg at ff_cold_high slow and 40.0 deg at ff_passives_high
+       slow (row pm_loops 45). The other loops keep their rows.
+   * - ``hold`` (fast range)
+     - 4.2 % (ss_cold_high, ff_passives_high), 6.1 % (ff_hot_low, ff_cold_high), 13.5 % (ss_hot_low) and
+       50.4 % (ss_passives_low, with 43.5 % on the steps), against 3 %. The held error misses at the locked
+       corners as well (signoff/pending); ss_passives_low, slow and cold at 1.08 V with low resistors, is
+       the worst case found.
+
+The misses are listed in signoff/pending (crossed_corners) and stay open with the rows they stand for.
