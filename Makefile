@@ -13,7 +13,7 @@ BENCH ?= corr
 CORNER ?= tt
 CONFIG := signoff/dowtap.toml
 
-.PHONY: all netlists layout plots cosim stimulus sim unit test demo review xtrtol crossed clean
+.PHONY: all netlists layout plots cosim stimulus sim unit test demo review xtrtol chgtol crossed clean
 
 all: netlists layout cosim stimulus
 
@@ -61,7 +61,7 @@ build/cosim/dowtap_seq_slow.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosi
 	@mkdir -p build/cosim
 	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=8 -P dowtap_seq_cosim.RESET_RANGE=1 -o $@ $^
 
-stimulus: benches/hold_stimulus.sp benches/hold_stimulus_short.sp
+stimulus: benches/hold_stimulus.sp benches/hold_stimulus_short.sp benches/review/hold_stimulus_long.sp
 
 # the staircase and full-scale steps from each extreme; the short one has the staircase and one pass
 benches/hold_stimulus.sp: benches/gen_hold.py measure/hold.py
@@ -69,6 +69,10 @@ benches/hold_stimulus.sp: benches/gen_hold.py measure/hold.py
 
 benches/hold_stimulus_short.sp: benches/gen_hold.py measure/hold.py
 	python3 benches/gen_hold.py $@ 2
+
+# the staircase and one pass with 32-chip holds, for the droop review
+benches/review/hold_stimulus_long.sp: benches/gen_hold.py measure/hold.py
+	python3 benches/gen_hold.py $@ 2 32
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -93,6 +97,9 @@ review: all
 	signoff sim $(CONFIG) op supply_ac --corner $(CORNERS) --at slow=0,1 --out build/review/dc
 	signoff sim $(CONFIG) iv_offset --corner tt --samples 8 --at slow=0,1 --out build/review/iv_offset
 	signoff sim $(CONFIG) bright --corner $(CORNERS) --at slow=0,1 --out build/review/bright
+	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --at lead=0 --out build/review/edge
+	signoff sim $(CONFIG) flip --corner tt --at slow=0 --at fchip=40e6 --out build/review/flip
+	signoff sim $(CONFIG) hold hold_long --corner tt --at slow=1 --out build/review/hold_slow
 	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --at logic=0,1,4 --out build/review/logic_load
 	signoff sim $(CONFIG) skew --corner tt,sf_hot,fs_cold --at skew_write=0,1e-9 --at skew_steer=0,1e-9 --out build/review/skew
 
@@ -100,6 +107,11 @@ review: all
 xtrtol: all
 	signoff sim $(CONFIG) corr --corner $(CORNERS) --samples 0 --at slow=0,1 --at xtrtol=7 --out build/review/xtrtol7
 	signoff sim $(CONFIG) corr --corner $(CORNERS) --samples 0 --at slow=0,1 --at xtrtol=20 --out build/review/xtrtol20
+
+# the correlation and hold at tt with the default charge tolerance, against the sign-off's runs
+chgtol: all
+	signoff sim benches/chgtol.toml corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --out build/review/chgtol_corr
+	signoff sim benches/chgtol.toml hold --corner tt --out build/review/chgtol_hold
 
 # each block's shortest testbench at the crossed corners, in both ranges where the testbench has them
 CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high

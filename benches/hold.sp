@@ -4,16 +4,19 @@ held current of every cell, written by the conveyor and read through the steerin
 .include spice/dowtap_iv.sp
 .include benches/logic_load.sp
 
-.param tc=25n
+.param slow=0
+.param tc={(1+3*slow)*25n}
 .param tclk={tc/4}
-.param fs=10u
+.param fs={10u/(1+3*slow)}
 .param ripple=0 ripple_start=0
 .include benches/hold_stimulus.sp
 .param tstop={hold_chips*tc}
 .csparam tc={tc}
 .csparam fs={fs}
 .csparam tstop={tstop}
+.csparam tstep={tc/50}
 .csparam passes={hold_passes}
+.csparam hold_length={hold_length}
 
 vclk clk_src 0 pulse(0 {vddd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_src clk 50
@@ -28,10 +31,11 @@ rclk clk_src clk 50
 .option klu
 
 .control
-tran 0.5n $&tstop
+tran $&tstep $&tstop
 echo "tc = $&tc" > timing.txt
 echo "fs = $&fs" >> timing.txt
 echo "passes = $&passes" >> timing.txt
+echo "hold = $&hold_length" >> timing.txt
 rusage
 wrdata samples.txt xarray:bus#branch xarray:sump#branch xarray:sumn#branch xconv:ibmid#branch
 .endc

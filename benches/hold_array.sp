@@ -20,6 +20,7 @@ held current of every cell of the drawn array, written by the conveyor and read 
 .csparam fs={fs}
 .csparam tstop={tstop}
 .csparam passes={hold_passes}
+.csparam hold_length={hold_length}
 
 vclk clk_src 0 pulse(0 {vddd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_src clk 50
@@ -38,6 +39,7 @@ tran 0.5n $&tstop
 echo "tc = $&tc" > timing.txt
 echo "fs = $&fs" >> timing.txt
 echo "passes = $&passes" >> timing.txt
+echo "hold = $&hold_length" >> timing.txt
 rusage
 wrdata samples.txt xarray:bus#branch xarray:sump#branch xarray:sumn#branch xconv:ibmid#branch
 .endc

@@ -6,7 +6,7 @@ from correlation import MeasureError, cpu_seconds, read_values, read_wrdata, run
 
 CELLS = 16
 START_CHIPS = 2
-PASS_CHIPS = CELLS + 1
+HOLD_CHIPS = 16
 REFUSE_FS = 0.1
 
 
@@ -29,24 +29,25 @@ def passes():
     ]
 
 
-def schedule(count=4):
+def schedule(count=4, hold=HOLD_CHIPS):
+    # a pass takes one chip more than the hold, so the last cell of a pass is read before its next write
     writes, reads = {}, {}
     for number, (levels, before) in enumerate(passes()[:count]):
         for cell in range(CELLS):
-            chip = START_CHIPS + PASS_CHIPS * number + cell
+            chip = START_CHIPS + (hold + 1) * number + cell
             writes[chip] = (cell, levels[cell], before)
-            reads[chip + CELLS] = (cell, chip)
+            reads[chip + hold] = (cell, chip)
     return writes, reads
 
 
-def chips(count=4):
-    writes, reads = schedule(count)
+def chips(count=4, hold=HOLD_CHIPS):
+    writes, reads = schedule(count, hold)
     return max(list(writes) + list(reads)) + 1
 
 
-def held_errors(time, bus, sump, sumn, tc, fs, count=4):
+def held_errors(time, bus, sump, sumn, tc, fs, count=4, hold=HOLD_CHIPS):
     tick = tc / 4
-    writes, reads = schedule(count)
+    writes, reads = schedule(count, hold)
     written, held = [], []
     for read_chip, (cell, write_chip) in sorted(reads.items()):
         start = read_chip * tc
@@ -56,9 +57,9 @@ def held_errors(time, bus, sump, sumn, tc, fs, count=4):
     return np.array(written) / fs, np.array(held) / fs
 
 
-def commanded(mid_scale, fs, count=4):
+def commanded(mid_scale, fs, count=4, hold=HOLD_CHIPS):
     # the input is (1 + level) FS, and the conveyor takes away the mid-scale current probed in the run
-    writes, reads = schedule(count)
+    writes, reads = schedule(count, hold)
     levels = np.array([writes[write_chip][1] for _, (_, write_chip) in sorted(reads.items())])
     return (1 + levels) - mid_scale / fs
 
@@ -71,22 +72,26 @@ def refuse_dead_writes(written, wanted):
 
 
 def main(folder):
-    values = read_values(os.path.join(folder, "timing.txt"), ["tc", "fs", "passes"])
-    count = int(values["passes"])
+    values = read_values(os.path.join(folder, "timing.txt"), ["tc", "fs", "passes", "hold"])
+    count, hold = int(values["passes"]), int(values["hold"])
     if not 1 <= count <= len(passes()):
         raise MeasureError(f"{count} passes, where the schedule has 1 to {len(passes())}")
+    if not CELLS <= hold <= 4 * CELLS:
+        raise MeasureError(f"a hold of {hold} chips, where the schedule takes {CELLS} to {4 * CELLS}")
     time, (bus, sump, sumn, mid) = read_wrdata(os.path.join(folder, "samples.txt"), 4)
-    written, held = held_errors(time, bus, sump, sumn, values["tc"], values["fs"], count)
+    written, held = held_errors(time, bus, sump, sumn, values["tc"], values["fs"], count, hold)
     # the bias sinks the mid-scale current out of the conveyor's ibmid port
     mid_scale = -float(np.mean(mid))
-    refuse_dead_writes(written, commanded(mid_scale, values["fs"], count))
+    refuse_dead_writes(written, commanded(mid_scale, values["fs"], count, hold))
     error = held - written
     gain, offset = np.polyfit(written, held, 1)
+    residual = held - (offset + gain * written)
     print(f"err_pct = {100 * np.max(np.abs(error)):.4f}")
     print(f"err_staircase_pct = {100 * np.max(np.abs(error[:CELLS])):.4f}")
     print(f"err_step_pct = {100 * np.max(np.abs(error[CELLS:])):.4f}")
     print(f"offset_pct = {100 * offset:.4f}")
     print(f"gain_err_pct = {100 * (gain - 1):.4f}")
+    print(f"residual_pct = {100 * np.max(np.abs(residual)):.4f}")
     print(f"written_span = {np.ptp(written):.4f}")
     print(f"mid_scale_ua = {mid_scale * 1e6:.4f}")
     print(f"cpu_s = {cpu_seconds(folder):.1f}")

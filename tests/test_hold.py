@@ -104,3 +104,19 @@ def test_garbled_samples_fail(tmp_path):
     (tmp_path / "samples.txt").unlink()
     with pytest.raises(MeasureError):
         hold.main(str(tmp_path))
+
+
+@pytest.mark.parametrize("length", [16, 32])
+def test_no_cell_is_rewritten_before_its_read(length):
+    writes, reads = hold.schedule(4, length)
+    for read_chip, (cell, write_chip) in reads.items():
+        assert read_chip - write_chip == length
+        between = [chip for chip, (other, _, _) in writes.items() if other == cell and write_chip < chip <= read_chip]
+        assert not between
+
+
+def test_hold_length_outside_the_schedule_fails(tmp_path):
+    (tmp_path / "timing.txt").write_text("tc = 2.5E-08\nfs = 1E-05\npasses = 2\nhold = 8\n")
+    (tmp_path / "samples.txt").write_text("0 1 0 2 0 3 0 4\n")
+    with pytest.raises(MeasureError, match="hold of 8 chips"):
+        hold.main(str(tmp_path))
