@@ -83,8 +83,13 @@ Findings of the first review
        leaves about 2.6 % of inter-symbol error at the peak.
      - medium
      - The standard input leads the filter by a quarter chip, so the conveyor settles into the dump first.
-     - Every correlation testbench uses the quarter-chip lead. The runs with the edge at tick 0 and with a
-       code that flips every period are open for the corner stage.
+     - Every correlation testbench uses the quarter-chip lead. Runs at tt in the fast range (``make review``,
+       on the schematic at commit 65a7812): with the edge at tick 0 (``lead=0``) the peak is 0.991 of 16 a
+       and lag_err_pct 2.11 %, against 0.972 and 2.78 % with the lead, so the lead does not buy the
+       settling it was meant to, and the loss of peak with it is not yet explained (listed with lag_error).
+       Testbench ``flip``, whose code is inverted every other period so that no gate is pre-charged by the
+       period before: peaks 0.973 (inverted) and 0.973 (code) of 16 a, the chip after the inverted peak
+       0.12 % of 16 a from its ideal, lag_err_pct 2.71 %, the same as with the periodic input.
    * - F7
      - The held-error definition hid write settling behind a gentle staircase and had a sign slip.
      - medium
