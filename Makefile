@@ -7,7 +7,8 @@ CELLS := dowtap_bias dowtap_conv dowtap_cell dowtap_steer dowtap_dump dowtap_dum
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 ARRAY_CELLS := dowtap_cell dowtap_steer dowtap_dump dowtap_dummy
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-COSIM := build/cosim/dowtap_seq.vvp build/cosim/dowtap_seq_fast.vvp build/cosim/dowtap_seq_slow.vvp
+COSIM := build/cosim/dowtap_seq.vvp build/cosim/dowtap_seq_fast.vvp build/cosim/dowtap_seq_slow.vvp \
+  build/cosim/dowtap_seq_reset_fast.vvp build/cosim/dowtap_seq_reset_slow.vvp
 
 BENCH ?= corr
 CORNER ?= tt
@@ -61,6 +62,15 @@ build/cosim/dowtap_seq_slow.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosi
 	@mkdir -p build/cosim
 	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=8 -P dowtap_seq_cosim.RESET_RANGE=1 -o $@ $^
 
+# the power-up review clears for 1.6 us in either range
+build/cosim/dowtap_seq_reset_fast.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=256 -o $@ $^
+
+build/cosim/dowtap_seq_reset_slow.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=64 -P dowtap_seq_cosim.RESET_RANGE=1 -o $@ $^
+
 stimulus: benches/hold_stimulus.sp benches/hold_stimulus_short.sp benches/review/hold_stimulus_long.sp
 
 # the staircase and full-scale steps from each extreme; the short one has the staircase and one pass
@@ -100,6 +110,7 @@ review: all
 	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --at lead=0 --out build/review/edge
 	signoff sim $(CONFIG) flip --corner tt --at slow=0 --at fchip=40e6 --out build/review/flip
 	signoff sim $(CONFIG) hold hold_long --corner tt --at slow=1 --out build/review/hold_slow
+	signoff sim $(CONFIG) reset --corner ss_cold,ff_hot --samples 0 --at slow=0,1 --at fchip=40e6 --at gate_start=0,1 --out build/review/reset
 	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --at logic=0,1,4 --out build/review/logic_load
 	signoff sim $(CONFIG) skew --corner tt,sf_hot,fs_cold --at skew_write=0,1e-9 --at skew_steer=0,1e-9 --out build/review/skew
 
