@@ -295,8 +295,11 @@ Review of the first channel
      - chgtol never compared, ideal stability supplies, the clear never simulated, missing wire loads.
      - medium
      - The stability testbench has the package supplies; wire loads on the bias lines, iin and the array's
-       cascode line. The chgtol comparison and a clear driven by the sequencer are not done.
-     - signoff/pending (review_runs).
+       cascode line. A clear driven by the sequencer is in testbench ``reset`` (F3).
+     - ``make chgtol`` (benches/chgtol.toml, on the schematic at commit 65a7812), tt, fast range, at ngspice's
+       default chgtol of 1e-14 against the sign-off's 1e-13: correlation psr 12.017 against 11.989 dB, dr
+       23.837 against 23.838 dB, lag_err 2.783 against 2.776 %; hold err 4.75 % against 4.81 %, gain error
+       +2.16 against +2.3 %. The sign-off's 1e-13 moves no figure by more than 0.07 % of full scale.
    * - V11
      - The stability operating point converged only by the transient fallback.
      - high
