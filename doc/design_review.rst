@@ -76,8 +76,14 @@ Findings of the first review
      - high
      - The budget is restated for both ranges with droop and offset shares, and the cell is designed for 2 %
        of FS in both ranges.
-     - Testbench ``hold`` fits h = o + (1 + g) w and prints the offset and gain error beside the held error.
-       The 16- and 32-chip holds in the slow range are open for the corner stage.
+     - Testbench ``hold`` fits h = o + (1 + g) w and prints the offset, the gain error and the largest
+       residual beside the held error. ``hold`` with ``slow=1`` and ``hold_long`` (32-chip holds, staircase
+       and one pass of steps) at tt in the slow range (``make review``, on the schematic at commit 65a7812):
+       both runs are refused by the post, because the bus current at the end of each write sits about 0.1 FS
+       below its commanded level (I_pd less the probed mid-scale current of 2.449 uA): 0.783 FS against 0.92
+       at the top and -0.969 against -0.88 at the bottom. The held currents follow the written ones to within
+       3.8 % of FS. The written offset is the conveyor's in the slow range, and the droop rate is not read
+       until the write path passes the refusal. Open for the corner stage.
    * - F6
      - With the input edge at the start of W the conveyor and the cell settle one after the other, which
        leaves about 2.6 % of inter-symbol error at the peak.
