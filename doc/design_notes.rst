@@ -251,6 +251,39 @@ are not divided in the slow range, which draws 0.649 mW at tt. A sink of three b
 resistor, with the floating pair's wells on their sources, broke the slow-range operating point of the
 correlation testbench and took the common-mode margin of the amplifier to 0 at two corners; it was taken out.
 
+The amplifier's common-mode loop failed with or without those sinks. At ss_cold in the fast range its loop
+gain started at 180 degrees, and at fs_cold and sf_hot its phase passed 180 degrees near 3 MHz with a gain of
+100 to 280. Above the cmi's crossover (about 3 MHz) the summing nodes follow the output common mode through Rf.
+A higher input common mode lowers the tail current through the tail's output conductance, which pulls xp and
+xn down and the outputs up, so this path is positive feedback, and it closes outside the break pair cmfo,
+cmfi. In the stability testbench an ideal 80 uA tail gave 55 to 62 degrees, an ideal tail with 20 uS across
+it still held, and 50 uS failed. The L 1 um tail has 26 uS at sf_hot and sits in triode at ss_cold (0.108 V
+against a Vdsat of 0.150 V). An L 2 um tail of 60 uA with a doubled input pair gave 58 degrees at sf_hot
+and 54 at fs_cold but still failed at ss_cold, where about 0.14 V is left across the tail. At that voltage
+even a tail of 5,000 um2 (L 4 um) has 18 uS.
+
+The fix is a replica of a quarter of the tail and of the input pair (MP7, MP18, MP19), whose summed drain
+current is mirrored into xp and xn as 40 uA of their 60 uA load (MN1, MN14, MN15). A change of the tail
+current with the input common mode, in saturation or in triode, now leaves the load by the same amount, and
+the cmfb sinks keep 20 uA each with a 20 uA cmfb tail. The replica mirror is L 1 um for the loop gain at xp.
+The same length on the cmfb mirror put a pole at cmfo and took the common-mode margin to 51 degrees at
+ss_cold, so that mirror stays at L 0.5 um. The differential loop gain at tt rose from 270 to 313, and the
+correlation at tt in the fast range reads a peak of 0.973 of 16 a, a lag error of 2.67 % and a fitted R_T
+1.08 % under the lone Rf, against 0.971, 2.91 % and 1.31 % with the mirror at L 0.5 um.
+
+The class-AB replicas now draw from bias units (the amplifier's vbn diode, which had no load until then, and
+the cmi's vbn diode), so they follow the range. At ss_cold in the fast range the two PMOS gates leave the
+amplifier's sink 65 mV, and it runs in triode with less than its 10 uA, as the resistor did. The slow-range
+power at tt fell from 0.649 to 0.403 mW (corr at tt in the slow range, which reads a lag error of 3.29 %
+and a fitted R_T 0.78 % under the lone Rf).
+
+In the stability testbench at ff_hot in the slow range, each held memory gate sits 30 to 115 mV above the
+dump's gate that it is tied to, because 1 GOhm carries its gate current. Which of these points ngspice
+finds depends on the way to it, and the array's common-mode current then differs by more than 100 uA a node.
+In one trial of this cut gmin stepping found a point where the cmi sources 96 uA a node, its floating PMOS
+turns off and its margin is 31 degrees. The stability run of the final cut took the transient fallback there
+and reads 82 degrees.
+
 The stability post first took a loop's margin within one turn, which reads 40 degrees for a loop whose phase
 passes 180 degrees while its gain is far above one. It now takes the least margin over every unity-gain
 crossing and reports a loop whose phase reaches 180 degrees above unity gain as a margin of at most 0. A loop

@@ -244,7 +244,10 @@ Review of the first channel
        compensation with nulling resistors.
      - The sign-off: pm_amp 54.1 (fs_cold, fast) to 85.5 deg; pm_amp_cm 0 deg at fs_cold and sf_hot in the
        fast range, where the phase passes 180 degrees above unity gain, and 59.3 to 68.6 deg elsewhere; both
-       without a value at ss_cold in the fast range (signoff/pending).
+       without a value at ss_cold in the fast range. With the replica load that cancels the tail's
+       conductance (design notes), ``stab`` at the five corners in both ranges gives pm_amp 58.1 (fs_cold,
+       fast) to 63.3 deg, pm_amp_cm 61.8 (ss_cold, fast) to 73.9 deg and pm_loops 55.1 (fs_cold, slow) to
+       83.3 deg.
    * - W8
      - The order at the end of W rested on N to P strength ratios.
      - high

@@ -118,10 +118,12 @@ C {lab_pin.sym} -20 1160 0 0 {name=l73 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 1190 0 1 {name=l74 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 1160 0 1 {name=l75 sig_type=std_logic lab=vdda}
 T {replica of floating pmos} -60 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 500 1160 0 0 {name=R1 w=1u l=115u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 1130 0 1 {name=l76 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 500 1190 0 1 {name=l77 sig_type=std_logic lab=vssa}
-T {sets the pmos replica current, no room for a sink} 440 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1160 0 0 {name=MN10 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1130 0 1 {name=l200 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 480 1160 0 0 {name=l201 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 520 1190 0 1 {name=l202 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 520 1160 0 1 {name=l203 sig_type=std_logic lab=vssa}
+T {pmos replica sink 5 uA, divided with ibcmi in the slow range, in triode at ss_cold fast} 440 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1160 0 0 {name=MN8 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1130 0 1 {name=l78 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 980 1160 0 0 {name=l79 sig_type=std_logic lab=loopin}

@@ -39,19 +39,19 @@ C {lab_pin.sym} 2520 170 0 1 {name=l20 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2480 200 0 0 {name=l21 sig_type=std_logic lab=ibamp}
 C {lab_pin.sym} 2520 230 0 1 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 200 0 1 {name=l23 sig_type=std_logic lab=vdda}
-T {sink bias 10 uA} 2440 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP6 l=1u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {vbn feed 10 uA} 2440 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP6 l=1u w=10u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l24 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 520 0 0 {name=l25 sig_type=std_logic lab=ibamp}
 C {lab_pin.sym} 20 550 0 1 {name=l26 sig_type=std_logic lab=cmt}
 C {lab_pin.sym} 20 520 0 1 {name=l27 sig_type=std_logic lab=vdda}
-T {cmfb tail 40 uA} -60 570 0 0 0.15 0.15 {}
+T {cmfb tail 20 uA} -60 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=MN0 l=0.5u w=2.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 490 0 1 {name=l28 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 480 520 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 520 550 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 520 520 0 1 {name=l31 sig_type=std_logic lab=vssa}
-T {sink diode, 2.5u l=0.5u unit for exact ratios} 440 570 0 0 0.15 0.15 {}
+T {vbn diode, 2.5u l=0.5u unit for exact ratios} 440 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=MP8 l=0.4u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 490 0 1 {name=l32 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 520 0 0 {name=l33 sig_type=std_logic lab=inp}
@@ -64,18 +64,18 @@ C {lab_pin.sym} 1480 520 0 0 {name=l37 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1520 550 0 1 {name=l38 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1520 520 0 1 {name=l39 sig_type=std_logic lab=tail}
 T {input pair, well on tail for headroom, 20 um2 for 1 mV} 1440 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=MN3 l=0.5u w=2.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=MN3 l=0.5u w=2.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 1 {name=l40 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1980 520 0 0 {name=l41 sig_type=std_logic lab=cmfi}
 C {lab_pin.sym} 2020 550 0 1 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2020 520 0 1 {name=l43 sig_type=std_logic lab=vssa}
-T {whole 60 uA sink under cmfb, no fixed sink to mismatch} 1940 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 520 0 0 {name=MN4 l=0.5u w=2.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {cmfb share of the load, 20 uA} 1940 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 520 0 0 {name=MN4 l=0.5u w=2.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 490 0 1 {name=l44 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2480 520 0 0 {name=l45 sig_type=std_logic lab=cmfi}
 C {lab_pin.sym} 2520 550 0 1 {name=l46 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2520 520 0 1 {name=l47 sig_type=std_logic lab=vssa}
-T {whole 60 uA sink under cmfb, no fixed sink to mismatch} 2440 570 0 0 0.15 0.15 {}
+T {cmfb share of the load, 20 uA} 2440 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MN10 l=0.4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l48 sig_type=std_logic lab=yp}
 C {lab_pin.sym} -20 840 0 0 {name=l49 sig_type=std_logic lab=vbnf}
@@ -124,10 +124,12 @@ C {lab_pin.sym} 480 1160 0 0 {name=l77 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 520 1190 0 1 {name=l78 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 520 1160 0 1 {name=l79 sig_type=std_logic lab=vdda}
 T {replica of floating pmos} 440 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1000 1160 0 0 {name=R5 w=1u l=115u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 1130 0 1 {name=l80 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 1000 1190 0 1 {name=l81 sig_type=std_logic lab=vssa}
-T {sets the pmos replica current, a resistor because two pmos gates leave no room for a sink at 1.08 v} 940 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1160 0 0 {name=MN2 l=0.5u w=2.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1130 0 1 {name=l200 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 980 1160 0 0 {name=l201 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1020 1190 0 1 {name=l202 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1020 1160 0 1 {name=l203 sig_type=std_logic lab=vssa}
+T {pmos replica sink 10 uA, divided with ibamp in the slow range, in triode at ss_cold fast} 940 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1160 0 0 {name=MN12 l=0.4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1130 0 1 {name=l82 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1480 1160 0 0 {name=l83 sig_type=std_logic lab=xp}
@@ -209,13 +211,49 @@ C {lab_pin.sym} 520 2090 0 1 {name=l126 sig_type=std_logic lab=cmfo}
 C {lab_pin.sym} 480 2120 0 0 {name=l127 sig_type=std_logic lab=cmfo}
 C {lab_pin.sym} 520 2150 0 1 {name=l128 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 520 2120 0 1 {name=l129 sig_type=std_logic lab=vssa}
-T {cmfb diode 20 uA, 1 to 3 with the sinks} 440 2170 0 0 0.15 0.15 {}
+T {cmfb diode 10 uA, 1 to 2 with the sinks} 440 2170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2120 0 0 {name=MN6 l=0.5u w=2.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2090 0 1 {name=l130 sig_type=std_logic lab=cmr}
 C {lab_pin.sym} 980 2120 0 0 {name=l131 sig_type=std_logic lab=cmr}
 C {lab_pin.sym} 1020 2150 0 1 {name=l132 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1020 2120 0 1 {name=l133 sig_type=std_logic lab=vssa}
 T {cmfb diode, matches xmn5} 940 2170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2120 0 0 {name=MP7 l=1u w=10u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2090 0 1 {name=l204 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 2120 0 0 {name=l205 sig_type=std_logic lab=ibamp}
+C {lab_pin.sym} 1520 2150 0 1 {name=l206 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1520 2120 0 1 {name=l207 sig_type=std_logic lab=vdda}
+T {replica tail 20 uA, a quarter of the tail} 1440 2170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2120 0 0 {name=MP18 l=0.4u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2090 0 1 {name=l208 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1980 2120 0 0 {name=l209 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 2020 2150 0 1 {name=l210 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 2020 2120 0 1 {name=l211 sig_type=std_logic lab=rtail}
+T {replica pair, a quarter of the input pair} 1940 2170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2120 0 0 {name=MP19 l=0.4u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2090 0 1 {name=l212 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 2480 2120 0 0 {name=l213 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 2520 2150 0 1 {name=l214 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 2520 2120 0 1 {name=l215 sig_type=std_logic lab=rtail}
+T {replica pair, a quarter of the input pair} 2440 2170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MN1 l=1u w=2.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2410 0 1 {name=l216 sig_type=std_logic lab=rd}
+C {lab_pin.sym} -20 2440 0 0 {name=l217 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 2470 0 1 {name=l218 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 2440 0 1 {name=l219 sig_type=std_logic lab=vssa}
+T {replica diode 20 uA, l=1u for the gain at xp} -60 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2440 0 0 {name=MN14 l=1u w=2.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2410 0 1 {name=l220 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 480 2440 0 0 {name=l221 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 520 2470 0 1 {name=l222 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 520 2440 0 1 {name=l223 sig_type=std_logic lab=vssa}
+T {40 uA load, cancels the tail conductance in the common mode, l=1u for gain} 440 2490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2440 0 0 {name=MN15 l=1u w=2.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2410 0 1 {name=l224 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 980 2440 0 0 {name=l225 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1020 2470 0 1 {name=l226 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1020 2440 0 1 {name=l227 sig_type=std_logic lab=vssa}
+T {40 uA load, cancels the tail conductance in the common mode, l=1u for gain} 940 2490 0 0 0.15 0.15 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=vdda}
 C {iopin.sym} -400 30 0 0 {name=p1 lab=vssa}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=inp}
