@@ -199,6 +199,30 @@ from 0.972 to 0.922 of 16 a at tt (lag error 7.8 % against 2.8 %, correlation te
 The channel keeps the first cut, and the second cut is kept out of the project until its sinks see a fixed
 voltage.
 
+A conveyor testbench that writes one cell of the array through its bus switch split the first cut's loss at tt
+into -1.24 % from the sinks (iin moved 11.5 mV over the standard input's two levels) and -0.27 % from the
+keep-on return, whose drain follows the bus over 64 mV (fast range). The loss is not the knee: the sinks'
+gds/Id stays at 0.35 to 0.6/V for L from 2 to 8 um and Vds from 0.15 to 0.45 V, and a self-cascode needs more
+than the 0.12 to 0.16 V that iin has in the slow range at ff_hot. The regulating amplifier and its follower
+had a DC gain of 1.9 (fast) and 0.56 (slow), because the resistor load could not drop more than n1's 0.13 V
+and does not scale with the range.
+
+The third cut loads the pair with an NMOS mirror and puts RA1 in series with CB1 on n1, so the loop gain is
+about 12 at DC and falls to about 1.5 above a zero near 60 MHz. A wider follower and a single 8 um cascode of
+L 0.2 um lift its gate, and with it n1, clear of the mirror's knee. With the first candidate's cascode of
+24 um, n1 sat at 29 mV at fs_cold in the slow range and the loop gain peaked at 0.81; the 8 um cascode gives 2.4
+there. The keep-on return is cascoded, and so are the two replica feeds, from one long PMOS diode, which moved
+the mid-scale offset from -5.6 to -0.8 % of FS. In the conveyor testbench the gain error fell to -0.31 %
+(fast) and -0.32 % (slow) at tt, and the correlation peak rose to 0.986 (fast) and 0.987 (slow) of 16 a, with
+lag errors of 1.42 and 1.29 % (correlation testbench at tt without mismatch, schematic). The integrator leaves
+a tail of up to 0.47 % of a 2 FS step at 18.75 ns at tt, against 0.1 % before. A CB1 of 37 fF rang and one of
+216 fF left a slower tail, both above 1.3 %. The loop keeps 69 to 75 degrees (fast) and 59 to 90 degrees
+(slow) at the five corners, with a peak loop gain of 2.4 to 12.6. At the other corners the gain error is -0.31
+to -0.43 % (fast) and -0.42 to -1.33 % (slow, worst at ff_hot and fs_cold, where iin sits at 0.11 to 0.14 V),
+and a step to 2 FS is still 1.1 to 1.5 % of the step from its final value at 18.75 ns at ff_hot and ss_cold
+(fast) and sf_hot (slow), against the write path's 0.3 %. The correlation at ss_cold in the fast range reads a
+peak of 1.030 of 16 a and a lag error of 3.05 % without mismatch.
+
 Current-to-voltage stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -227,10 +227,13 @@ Review of the first channel
    * - W5
      - The conveyor loop had 31 to 38 degrees and settled in 31 ns.
      - high
-     - The first cut of the corner stage (PMOS-input regulating pair, follower to the cascode gate) settles
-       to 0.04 to 0.29 % at 18.75 ns; a second cut with its sinks on the bus was not taken (design notes).
-     - ``stab`` at tt: conveyor loop 121 deg (fast), no unity-gain crossing in the slow range (peak loop gain
-       0.46). The sign-off: pm_loops 46.9 to 82.1 deg, no value at ss_cold in the fast range (signoff/pending).
+     - The third cut of the corner stage (PMOS-input pair on an NMOS mirror, a series RC zero on its output,
+       follower to the cascode gate, cascoded keep-on return) has a loop gain of about 12 and settles to
+       0.47 % of a 2 FS step at 18.75 ns at tt; a second cut with its sinks on the bus was not taken (design
+       notes).
+     - ``stab`` at five corners in both ranges: conveyor loop 69 to 75 deg (fast) and 59 to 90 deg (slow).
+       ``corr`` at tt without mismatch: peak 0.986 and 0.987 of 16 a, lag error 1.42 and 1.29 % (fast,
+       slow).
    * - W6
      - Written at the bus voltage and read at vsum, a cell's output conductance leaves a level-dependent
        error.

@@ -24,7 +24,7 @@ C {lab_pin.sym} 600 30 0 1 {name=l6 sig_type=std_logic lab=ibmid}
 T {holds ibmid to vdda} 690 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPMF l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l7 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1220 30 0 1 {name=l8 sig_type=std_logic lab=vnf}
+C {lab_pin.sym} 1220 30 0 1 {name=l8 sig_type=std_logic lab=mf}
 C {lab_pin.sym} 1220 0 0 1 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=ibmid}
 T {one copy of ibmid} 1290 -40 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1200 250 0 1 {name=l30 sig_type=std_logic lab=ibconv}
 T {holds ibconv to vdda} 1290 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 220 0 0 {name=MPKN l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 1 {name=l31 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1820 250 0 1 {name=l32 sig_type=std_logic lab=vnk}
+C {lab_pin.sym} 1820 250 0 1 {name=l32 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1820 220 0 1 {name=l33 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1780 220 0 0 {name=l34 sig_type=std_logic lab=ibconv}
 T {10 uA into the keep-on diode} 1890 180 0 0 0.2 0.2 {}
@@ -90,10 +90,10 @@ C {lab_pin.sym} 580 440 0 0 {name=l48 sig_type=std_logic lab=vnk}
 T {keep-on sink, 2 FS, cascode never starves} 690 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=MPKS l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 410 0 1 {name=l49 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1220 470 0 1 {name=l50 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1220 470 0 1 {name=l50 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 1220 440 0 1 {name=l51 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 440 0 0 {name=l52 sig_type=std_logic lab=ibconv}
-T {returns the keep-on current to the bus} 1290 400 0 0 0.2 0.2 {}
+T {keep-on return, 2 FS} 1290 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 440 0 0 {name=MPCB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 410 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 470 0 1 {name=l54 sig_type=std_logic lab=vcb}
@@ -124,43 +124,72 @@ C {lab_pin.sym} 620 690 0 1 {name=l70 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 660 0 1 {name=l71 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 580 660 0 0 {name=l72 sig_type=std_logic lab=vref}
 T {input pair, well on the tail} 690 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 660 0 0 {name=RA1 w=0.5u l=38u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 660 0 0 {name=RA1 w=0.5u l=48u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 630 0 1 {name=l73 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1200 690 0 1 {name=l74 sig_type=std_logic lab=n1b}
-T {20 kOhm, gain near 1.5 above the doublet} 1290 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 660 0 0 {name=RB1 w=0.5u l=77u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 630 0 1 {name=l75 sig_type=std_logic lab=n1b}
-C {lab_pin.sym} 1800 690 0 1 {name=l76 sig_type=std_logic lab=vssa}
-T {40 kOhm more below the doublet, gain near 5} 1890 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 660 0 0 {name=CB1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {25 kOhm, gain near 1.5 above the zero} 1290 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 660 0 0 {name=CB1 model=cap_cmim w=8.4u l=8.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 630 0 1 {name=l77 sig_type=std_logic lab=n1b}
 C {lab_pin.sym} 2400 690 0 1 {name=l78 sig_type=std_logic lab=vssa}
-T {bypasses RB1 above about 20 MHz} 2490 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=MNL l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {105 fF, zero with RA1 near 60 MHz} 2490 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=MNL l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 630 0 1 {name=l79 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3020 690 0 1 {name=l80 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3020 660 0 1 {name=l81 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2980 660 0 0 {name=l82 sig_type=std_logic lab=vnk}
-T {takes half the branch current so n1 sits near 0.15 V} 3090 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RL2 w=0.5u l=58u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 850 0 1 {name=l83 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 0 910 0 1 {name=l84 sig_type=std_logic lab=vssa}
-T {keeps MA2 saturated near 0.15 V} 90 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 660 0 0 {name=l82 sig_type=std_logic lab=n2}
+T {mirror output, high-impedance load of n1, short for a fast n2} 3090 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MPS l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 850 0 1 {name=l85 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 910 0 1 {name=l86 sig_type=std_logic lab=rga}
 C {lab_pin.sym} 620 880 0 1 {name=l87 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 880 0 0 {name=l88 sig_type=std_logic lab=ibconv}
 T {10 uA follower bias} 690 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MSO l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MSO l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 1 {name=l89 sig_type=std_logic lab=rga}
 C {lab_pin.sym} 1220 910 0 1 {name=l90 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 880 0 1 {name=l91 sig_type=std_logic lab=rga}
 C {lab_pin.sym} 1180 880 0 0 {name=l92 sig_type=std_logic lab=n1}
-T {follower, low impedance at the cascode gate} 1290 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 880 0 0 {name=MC l=0.3u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {follower, wide for a low Vgs, n1 near 0.26 V (fast) and 0.15 V (slow)} 1290 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 880 0 0 {name=MC l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 850 0 1 {name=l93 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1820 910 0 1 {name=l94 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1820 880 0 1 {name=l95 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1780 880 0 0 {name=l96 sig_type=std_logic lab=rgb}
-T {cascode, low vdsat between iin and the bus} 1890 840 0 0 0.2 0.2 {}
+T {cascode, 8 um at L 0.2 lifts its gate so n1 clears the mirror knee} 1890 840 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MN2 l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l901 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 20 1130 0 1 {name=l902 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 1100 0 1 {name=l903 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -20 1100 0 0 {name=l904 sig_type=std_logic lab=n2}
+T {mirror diode on MA2} 90 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MPKC l=0.5u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l905 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 620 1130 0 1 {name=l906 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 620 1100 0 1 {name=l907 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 580 1100 0 0 {name=l908 sig_type=std_logic lab=vpc}
+T {cascode, bus move no longer reaches the return} 690 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MPKNC l=0.5u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l909 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1220 1130 0 1 {name=l910 sig_type=std_logic lab=vnk}
+C {lab_pin.sym} 1220 1100 0 1 {name=l911 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 1100 0 0 {name=l912 sig_type=std_logic lab=vpc}
+T {cascode, MPKN at the Vds of MPKS} 1290 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPMFC l=0.5u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 1 {name=l913 sig_type=std_logic lab=mf}
+C {lab_pin.sym} 1820 1130 0 1 {name=l914 sig_type=std_logic lab=vnf}
+C {lab_pin.sym} 1820 1100 0 1 {name=l915 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1780 1100 0 0 {name=l916 sig_type=std_logic lab=vpc}
+T {cascode, MPMF at the Vds of MPM} 1890 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MPBC l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 1 {name=l917 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2420 1130 0 1 {name=l918 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 2420 1100 0 1 {name=l919 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2380 1100 0 0 {name=l920 sig_type=std_logic lab=vpc}
+T {long diode, cascode gate near 1 V below vdda, MPKS keeps 0.5 V} 2490 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1100 0 0 {name=MNBC l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1070 0 1 {name=l921 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 3020 1130 0 1 {name=l922 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3020 1100 0 1 {name=l923 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2980 1100 0 0 {name=l924 sig_type=std_logic lab=vnk}
+T {2.5 uA into the cascode diode} 3090 1060 0 0 0.2 0.2 {}
