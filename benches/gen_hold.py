@@ -31,17 +31,19 @@ def waveform(values, unit, edge=EDGE):
 
 def sides(writes, read_cell, cell, halves):
     # the summing node each half tick: None while cleared or from the start of the write until half a
-    # tick after the sample, as the sequencer does it; a cell is read in ticks 0 and 1 of its read chip,
-    # before the cell written in that chip joins a summing node
+    # tick after the sample, as the sequencer does it; a read cell goes to its other side for half-ticks 2
+    # to 4 of its read chip, before the cell written in that chip joins a summing node
+    resting = "p" if cell % 2 == 0 else "n"
+    other = "n" if resting == "p" else "p"
     side = []
     for half in range(halves):
         chip, rest = divmod(half, 8)
         if chip < START_CHIPS or (chip in writes and writes[chip][0] == cell and rest < 5):
             side.append(None)
-        elif read_cell.get(chip) == cell and rest < 4:
-            side.append("p" if rest < 2 else "n")
+        elif read_cell.get(chip) == cell and 2 <= rest < 5:
+            side.append(other)
         else:
-            side.append("p" if cell % 2 == 0 else "n")
+            side.append(resting)
     return side
 
 

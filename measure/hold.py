@@ -45,15 +45,22 @@ def chips(count=4, hold=HOLD_CHIPS):
     return max(list(writes) + list(reads)) + 1
 
 
+def resting_side(cell):
+    return 1 if cell % 2 == 0 else -1
+
+
 def held_errors(time, bus, sump, sumn, tc, fs, count=4, hold=HOLD_CHIPS):
-    tick = tc / 4
+    # a read cell stays on its own side through tick 0, makes the other side at half-tick 2 and breaks its
+    # own at half-tick 3; the second sample comes just before half-tick 5, where the cell written in the read
+    # chip rejoins, so each sample follows the last break by 5.75 ns at 40 Mchip/s
+    half = tc / 8
     writes, reads = schedule(count, hold)
     written, held = [], []
     for read_chip, (cell, write_chip) in sorted(reads.items()):
         start = read_chip * tc
-        one_way, other_way = sample(time, sump - sumn, [start + tick - 0.5e-9, start + 2 * tick - 0.5e-9])
-        held.append((one_way - other_way) / 2)
-        written.append(sample(time, bus, [write_chip * tc + 2 * tick - 0.5e-9])[0])
+        own, other = sample(time, sump - sumn, [start + 2 * half - 0.5e-9, start + 5 * half - 0.5e-9])
+        held.append(resting_side(cell) * (own - other) / 2)
+        written.append(sample(time, bus, [write_chip * tc + 4 * half - 0.5e-9])[0])
     return np.array(written) / fs, np.array(held) / fs
 
 

@@ -15,7 +15,7 @@ FS = 10e-6
 
 def traces(held_of):
     # bus current at the end of every write, and a sump - sumn difference that moves by 2 h when the read
-    # cell goes from sump to sumn after tick 0 of its read chip
+    # cell leaves its own side (sump for even cells) for half-ticks 2 to 4 of its read chip
     writes, reads = hold.schedule()
     step = TC / 200
     time = np.arange(0, hold.chips() * TC + step, step)
@@ -26,11 +26,11 @@ def traces(held_of):
         bus[window] = level * FS
     for chip, (cell, write_chip) in reads.items():
         level = writes[write_chip][1]
-        h = held_of(level) * FS
-        tick_zero = (time >= chip * TC) & (time < chip * TC + TC / 4)
-        tick_one = (time >= chip * TC + TC / 4) & (time < chip * TC + TC / 2)
-        difference[tick_zero] += h
-        difference[tick_one] -= h
+        h = held_of(level) * FS * (1 if cell % 2 == 0 else -1)
+        own = (time >= chip * TC) & (time < chip * TC + TC / 4)
+        other = (time >= chip * TC + TC / 4) & (time < chip * TC + 5 * TC / 8)
+        difference[own] += h
+        difference[other] -= h
     return time, bus, difference / 2, -difference / 2
 
 
