@@ -174,6 +174,27 @@ The drawn array has no resistor: the first cut of the dump filtered the cascode 
 which Magic writes without the EXTBlock layer. The PMOS diode on ibcas already sets a 20 kOhm source for the
 1 pF decoupling capacitor, so the resistor was removed and the diode's node is the cascode line.
 
+Held error in the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold testbench read 4.81 % of FS at tt with a gain of +2.3 % of the held current over the bus current, and
+30.6 % at ss_cold, while a one-cell testbench read 0.79 %. In operating-point runs of one written and one held
+cell on the bias block, the held current stays within 0.30 % of FS of the written one at the five corners with
+q at vsum, and within 0.7 % for q from 0.30 to 0.70 V at ss_cold. A copy of the hold testbench with the summing
+nodes on ideal sources at vsum in place of the current-to-voltage stage read 0.54 % at tt, 1.09 % at ss_cold and
+0.30 % at ff_hot with the same array, conveyor and control lines.
+
+The second sample of each read came 2.6 ns after a steer line opened, while the summing nodes were still moving,
+and the array's capacitance on each node (about 0.48 pF from a fit) turned that motion into port current. The
+read cell now stays on its own side through tick 0, goes to the other side at half-tick 2 and breaks its own at
+half-tick 3, and the second sample comes just before half-tick 5, where the cell written in that chip rejoins, so
+both samples follow the last break by 5.75 ns. With this read (hold testbench, schematic, the amplifier of commit
+9592c39) the error is 8.5 % at ss_cold against 30.6 %, but 7.46 % at tt with a gain of +5.2 %: the difference of
+the summing-node currents keeps moving after the break, so part of the gain is the current-to-voltage stage
+holding the summing nodes, not the cell. A cut of the cell with both cascodes in two fingers and q on the shared
+drain (q from 28 to 20 fF) read 4.68 % at tt and 23.1 % at ss_cold with the first read. It needs a drawn cell
+with the shared drain to keep its saving, and was kept out for now.
+
 Bias block
 ~~~~~~~~~~
 
