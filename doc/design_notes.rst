@@ -188,8 +188,8 @@ The second sample of each read came 2.6 ns after a steer line opened, while the 
 and the array's capacitance on each node (about 0.48 pF from a fit) turned that motion into port current. The
 read cell now stays on its own side through tick 0, goes to the other side at half-tick 2 and breaks its own at
 half-tick 3, and the second sample comes just before half-tick 5, where the cell written in that chip rejoins, so
-both samples follow the last break by 5.75 ns. With this read (hold testbench, schematic, the amplifier of commit
-9592c39) the error is 8.5 % at ss_cold against 30.6 %, but 7.46 % at tt with a gain of +5.2 %: the difference of
+both samples follow the last break by 5.75 ns. With this read (hold testbench, schematic of commit 9592c39 with this read,
+the first conveyor) the error is 8.5 % at ss_cold against 30.6 %, but 7.46 % at tt with a gain of +5.2 %: the difference of
 the summing-node currents keeps moving after the break, so part of the gain is the current-to-voltage stage
 holding the summing nodes, not the cell. A cut of the cell with both cascodes in two fingers and q on the shared
 drain (q from 28 to 20 fF) read 4.68 % at tt and 23.1 % at ss_cold with the first read. It needs a drawn cell
