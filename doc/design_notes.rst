@@ -266,6 +266,18 @@ feedback factor has a pole near 25 MHz (Rf with Cf and the summing-node capacita
 or a faster output stage, not in the input stage, so the first cut stays and its margins at ss_cold and
 fs_cold stand in signoff/pending.
 
+The output offset over mismatch (testbench iv_offset, 8 seeds at tt) fell from sigma 0.71 % (fast) and 1.66 %
+(slow) of 16 a at commit bcf2b95 to 0.42 % and 0.43 % (worst 0.74 and 0.72 %) with the replica load of commit
+9592c39. Giving the kit's mismatch to one device group at a time over 30 seeds splits it (rms, fast and slow, in
+% of 16 a): the replica load 0.36 and 0.38, the common-mode feedback load 0.32 and 0.28, the input pair 0.20 and
+0.19, the cmi's sinks 0.16 and 0.32, the cmi's sources 0.05 and 0.09, the class-AB feeds 0.07 and 0.09, Rf 0.01.
+The loads (60 uA, gm 0.99 mS together) outweigh the input pair (0.70 mS). Four times the area on the loads and
+the input pair took the offset to 0.22 % but pm_amp to 50 degrees and pm_amp_cm to 51; the replica load alone
+at four times its area gave 0.33 % with pm_amp_cm 47.6 degrees at ss_cold, because of its pole at rd. The cmi's
+sinks at four times their area gave 0.416 % and 0.393 %, kept every locked-corner margin, and took the cmi loop
+at ff_passives_high in the slow range from 40 to 36.4 degrees; that cut was kept out. A lower offset needs the
+loads resized together with the common-mode compensation.
+
 Testbenches and time
 ~~~~~~~~~~~~~~~~~~~~
 

@@ -48,8 +48,9 @@ Findings of the first review
        current-to-voltage stage alone, no differential input, 8 mismatch seeds at tt. Output offset against
        the standard peak 16 a: sigma 0.71 %, worst 1.23 % (fast); sigma 1.66 %, worst 3.02 % (slow), against
        a share of 0.4 %. The offset is 2.4 mV sigma in the fast range and 5.6 mV in the slow range, so the
-       cmi imbalance through the 12 kOhm Rf dominates in the slow range. This is the main cause of the
-       lag_error misses over mismatch (signoff/pending).
+       cmi imbalance through the 12 kOhm Rf dominates in the slow range. With the replica load of commit
+       9592c39 the same testbench reads sigma 0.42 % (worst 0.74 %) fast and 0.43 % (worst 0.72 %) slow; the
+       split by device group is in the design notes.
    * - F3
      - In reset, in the first code period, after a stopped clock and across a range change, every q node
        floats and unwritten cells rail the amplifier.
