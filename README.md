@@ -82,9 +82,10 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 | `make netlists` | the leaf cells' SPICE, written by xschem into `build/netlist` |
 | `make layout` | the array drawn by Magic into `build/layout` (never committed) |
 | `make plots` | the pictures of the drawn array in `doc/`, through KLayout's Python module (`PYTHON_EXE`) |
-| `make review` | the review's operating-point, supply and skew runs at the corners, outside the sign-off |
+| `make review` | the design review's runs outside the sign-off: idle state, supply, output offset over mismatch, bright chip, logic load, input edge, flipped code, slow and 32-chip holds, power-up and skew |
 | `make crossed` | each block's shortest testbench at the crossed corners, outside the sign-off |
 | `make xtrtol` | the correlation at five corners with the truncation tolerance at 7 and at 20 |
+| `make chgtol` | the correlation and hold at tt with ngspice's default charge tolerance |
 
 ## Blocks
 
