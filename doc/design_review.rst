@@ -59,8 +59,12 @@ Findings of the first review
        low and across a range change, for 1024 clocks after the last cause (6.4 us at 160 MHz), and valid
        rises 16 chips after clr is released.
      - Testbench ``start`` prints the settling of J and vsum after start-up and after both range changes
-       against the clear time (``clear_margin_us``). The reset testbench with gates started at 0 V and at
-       vdda is not built yet. Open for the corner stage.
+       against the clear time (``clear_margin_us``). Testbench ``reset`` ramps the supplies over 1 us with
+       every memory gate started at 0 V or at vdda, clears for 1.6 us (longer than the start-up at every
+       corner) and reads the correlation from chip 16 after the clear. Its first run, at ff_hot in the fast
+       range with the gates at vdda (schematic at commit 9592c39, first conveyor), reads psr 11.87 dB, dr
+       23.79 dB, peak 0.967 of 16 a and lag_err 3.26 %, against 3 %. The other seven runs of ``make review``
+       (ss_cold and ff_hot, both ranges, both gate starts) and the range toggle and clock stop are open.
    * - F4
      - Supply ripple enters at write time and is summed through the code with a weight of 2.58 (fast) or
        5.05 (slow) at 1 MHz, so a PMOS source whose gate line is held to vssa moves the output far too much.
