@@ -21,31 +21,31 @@ differential output because the code is balanced.
 
 ## Results
 
-The figures below come from `make test` on a clean clone of commit 7fc2ce2, the channel's configuration
-(`signoff/dowtap.toml`), simulated on the schematic with estimated wire loads at the five locked corners, in
-both ranges where the row has them. Every row not met is listed in `signoff/pending` with its figure. The drawn
-array's own figures follow the table.
+The figures below come from `signoff sim` runs of the channel's testbenches at commit 829d447, on the schematic
+with estimated wire loads, at the five locked corners and in both ranges where the row has them (the hold runs
+at tt and ss_cold are of commit 9592c39, with the first conveyor). Every row not met is listed in
+`signoff/pending` with its figure. The drawn array's own figures follow the table.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| function_typ, corr.psr_db | at least 10 dB at tt | 11.99 dB | tt, fast | | met |
-| function, corr.psr_db | at least 10 dB | 11.93 dB | fs_cold, fast | 11.93 to 12.10 dB | met at every corner |
-| dr_fast, corr.dr_db | at least 21 dB | 23.75 dB | ff_hot | 23.75 to 24.13 dB | met at every corner |
-| dr_slow, corr.dr_db | at least 21 dB | 23.60 dB | sf_hot | 23.60 to 23.75 dB | met at every corner |
-| held_error, hold.err_pct | at most 3 % | 30.6 % | ss_cold | 4.54 to 30.6 % | pending |
-| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 5.97 % | tt, slow, sample 4 | 1.71 to 5.97 % | pending |
-| ripple, ripple.disturb_db | at most -40 dB | -27.7 dB | ss_cold, slow | -58.5 to -27.7 dB; no operating point at sf_hot, fast | pending |
-| pm_amp, stab.pm_amp_deg | at least 55 deg | 54.1 deg | fs_cold, fast | 54.1 to 85.5 deg; no value at ss_cold, fast | pending |
-| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 0 deg | fs_cold and sf_hot, fast | 0 to 68.6 deg; no value at ss_cold, fast | pending |
-| pm_loops, stab.pm_loops_deg | at least 45 deg | 46.9 deg | tt, slow | 46.9 to 82.1 deg; no value at ss_cold, fast | pending |
-| startup, start.ready_us | at most 5 us | 1.02 us | sf_hot, 1 us ramp | 0 to 1.02 us | met at every corner |
-| power_fast, corr.power_mw | at most 1.5 mW | 1.36 mW | tt | | met |
-| power_slow, corr.power_mw | at most 0.5 mW | 0.65 mW | tt | | pending |
-| dr_60M (stretch), corr.dr_db | at least 21 dB | 24.04 dB | ff_hot | 24.04 to 24.38 dB | printed |
+| function_typ, corr.psr_db | at least 10 dB at tt | 11.92 dB | tt, fast | | met |
+| function, corr.psr_db | at least 10 dB | 11.77 dB | ff_hot, fast | 11.77 to 12.03 dB | met at every corner |
+| dr_fast, corr.dr_db | at least 21 dB | 23.87 dB | ff_hot | 23.87 to 24.34 dB | met at every corner |
+| dr_slow, corr.dr_db | at least 21 dB | 23.84 dB | ff_hot | 23.84 to 24.02 dB | met at every corner |
+| held_error, hold.err_pct | at most 3 % | 10.0 % | ff_hot | 7.46 to 10.0 % (tt, ss_cold, sf_hot, ff_hot) | pending |
+| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 2.89 % | tt, slow, sample 4 | 0.78 to 2.89 % (slow), 0.93 to 2.44 % (fast) | met |
+| ripple, ripple.disturb_db | at most -40 dB | -27.8 dB | ss_cold, slow | -59.6 to -27.8 dB; also missed at sf_hot, fast (-38.3 dB) and fs_cold, slow (-30.4 dB) | pending |
+| pm_amp, stab.pm_amp_deg | at least 55 deg | 58.1 deg | fs_cold, fast | 58.1 to 63.9 deg | met at every corner |
+| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 62.1 deg | ss_cold, fast | 62.1 to 73.8 deg | met at every corner |
+| pm_loops, stab.pm_loops_deg | at least 45 deg | 59.3 deg | tt, slow | 59.3 to 76.5 deg | met at every corner |
+| startup, start.ready_us | at most 5 us | 1.03 us | sf_hot, 1 us ramp | 0 to 1.03 us; no value at ss_cold, 100 us ramp | pending |
+| power_fast, corr.power_mw | at most 1.5 mW | 1.35 mW | tt | | met |
+| power_slow, corr.power_mw | at most 0.5 mW | 0.404 mW | tt | | met |
 
-The correlation peak is 0.940 to 1.035 of 16 a over all the correlation runs (corr.peak_gain), so dr_db is
-raised by at most 0.3 dB by excess gain. dr_db is noiseless, because devices are silent in transient; the noise estimate from .noise
-comes with the model. The model, logic and flow rows are not built yet.
+The correlation peak is 0.972 to 1.030 of 16 a over the correlation runs at the corners (corr.peak_gain), so
+dr_db is raised by at most 0.26 dB by excess gain. dr_db is noiseless, because devices are silent in transient;
+the noise estimate from .noise comes with the model. The model, logic and flow rows are not built yet. The
+stretch row dr_60M is printed by the sign-off.
 
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
 end, 1,224 um by 87 um (0.107 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). It
