@@ -244,6 +244,13 @@ and a step to 2 FS is still 1.1 to 1.5 % of the step from its final value at 18.
 (fast) and sf_hot (slow), against the write path's 0.3 %. The correlation at ss_cold in the fast range reads a
 peak of 1.030 of 16 a and a lag error of 3.05 % without mismatch.
 
+With the third cut, the start-up testbench at ss_cold with the 100 us supply ramp stops with a time step too
+small at iin at 84.4 us, with vdda at 0.91 V. Until then the regulating amplifier's output n1 sits at vssa and
+iin rides at 0.76 V with the loop out of regulation; as the supply rises, iin falls from 0.76 to 0.62 V within
+about 0.2 us and the solver cannot follow the last step. The first cut passed the same run, and the 1 us ramps
+and the other corners pass with the third cut. Whether the loop snaps into regulation through a fast event of
+its own or only stiffly has not been found yet; the row stays pending.
+
 Current-to-voltage stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
