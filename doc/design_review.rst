@@ -250,12 +250,12 @@ Review of the first channel
      - high
      - A new amplifier: PMOS input pair with its well on its tail, L 0.4 um class-AB outputs, Miller
        compensation with nulling resistors.
-     - The sign-off: pm_amp 54.1 (fs_cold, fast) to 85.5 deg; pm_amp_cm 0 deg at fs_cold and sf_hot in the
-       fast range, where the phase passes 180 degrees above unity gain, and 59.3 to 68.6 deg elsewhere; both
-       without a value at ss_cold in the fast range. With the replica load that cancels the tail's
-       conductance (design notes), ``stab`` at the five corners in both ranges gives pm_amp 58.1 (fs_cold,
-       fast) to 63.3 deg, pm_amp_cm 61.8 (ss_cold, fast) to 73.9 deg and pm_loops 55.1 (fs_cold, slow) to
-       83.3 deg.
+     - The sign-off at commit 7fc2ce2: pm_amp 54.1 (fs_cold, fast) to 85.5 deg; pm_amp_cm 0 deg at fs_cold
+       and sf_hot in the fast range, where the phase passes 180 degrees above unity gain, and 59.3 to 68.6 deg
+       elsewhere; both without a value at ss_cold in the fast range. With the replica load that cancels the
+       tail's conductance (design notes) and the third conveyor, ``stab`` at the five corners in both ranges
+       at commit 829d447 gives pm_amp 58.1 (fs_cold, fast) to 63.9 deg, pm_amp_cm 62.1 (ss_cold, fast) to
+       73.8 deg and pm_loops 59.3 (tt, slow) to 76.5 deg.
    * - W8
      - The order at the end of W rested on N to P strength ratios.
      - high
@@ -280,8 +280,10 @@ Review of the first channel
      - dr_db rewards excess gain, and hold and correlation disagreed at ss_cold.
      - medium
      - ``corr.peak_gain`` is printed beside dr_db.
-     - The sign-off: 0.940 to 1.035 over every correlation run. Hold and correlation no longer disagree in
-       sign at ss_cold, but the hold reads 30.6 % there on the staircase while the correlation meets dr.
+     - The sign-off at commit 7fc2ce2: 0.940 to 1.035 over every correlation run. The runs at the corners at
+       commit 829d447: 0.972 to 1.030. The hold read 30.6 % at ss_cold while the correlation met dr; that
+       reading came from a sample taken while the summing nodes were still moving, and the later read gives
+       8.5 % (design notes, held error in the channel).
    * - V5
      - pm_loops left out the bias block.
      - medium
