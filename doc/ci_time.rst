@@ -22,52 +22,54 @@ Times of the testbenches
    * - dowtap
      - corr (five corners in both ranges, 16 mismatch runs, 60 Mchip/s)
      - 31
-     - 275 to 489
-     - 197.1
+     - 252 to 379
+     - 157.8
    * - dowtap
      - hold (five corners)
      - 5
-     - 518 to 572
-     - 44.9
+     - 346 to 424
+     - 32.6
    * - dowtap
      - ripple (five corners in both ranges)
      - 10
-     - 12 to 712 (12 s: the run at sf_hot in the fast range that reached no operating point)
-     - 89.1
+     - 420 to 557
+     - 80.3
    * - dowtap
      - stab (five corners in both ranges)
      - 10
-     - 41 to 274
-     - 24.4
+     - 15 to 33
+     - 3.9
    * - dowtap
      - start (five corners, two ramps)
      - 10
-     - 30 to 68
-     - 8.0
-   * - dowtap
-     - all
-     - 66
+     - 18 to 45
+     - 5.4
+   * - dowtap_array
+     - hold on the extracted array (five corners)
+     - 5
+     - 360 to 403
+     - 31.8
+   * - all
      -
-     - 363.6
+     - 71
+     -
+     - 311.8
 
-The channel's specification took 2,912 s of wall time on 8 cores.
+The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``.ci/run`` on a clean clone of
+commit 733dc04 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
+and both planted faults were caught. The run took 2,937 s of wall time: the channel's specification 2,186 s,
+its fault 294 s, and the drawn array's configuration about 8 minutes (DRC 12 s, LVS 7 s, extraction 7 s,
+specification 415 s, layout fault 22 s). The fault runs add about 5 core-minutes to the table.
 
-The last whole run, ``.ci/run`` on a clean clone of commit 1e2ccb3 with an empty HOME, ended in SIGNOFF OPEN for
-both configurations, caught both planted faults and took 4,840 s of wall time on 8 cores. Its runs sum to
-524.3 core-minutes (``measure/cpu_time.py``): correlation 269.5, channel hold 57.0, ripple 108.4, stability
-26.1, start-up 7.2 and the drawn array's hold 56.1. Its first twelve minutes shared the machine with five
-other runs, so its correlation runs took 331 to 763 s against 275 to 489 s in the run above, and the channel's
-specification took 3,685 s; the fault run took 390 s and the array's configuration 13 minutes. The planted fault of the channel (one more
-correlation run at tt) and the drawn array's configuration (DRC, LVS, extraction, five hold runs on the
-extracted array and the layout fault) come on top. The array's configuration, run on its own in the working tree at commit 1e2ccb3, took 13 minutes of
-wall time for its specification: DRC 11 s, LVS 8 s, extraction 8 s, five hold runs of 693 to 725 s of CPU
-(59.3 core-minutes) and 34 s for the layout fault. The whole sign-off is therefore about 430 core-minutes.
+The stability runs fell from 26 to 4 core-minutes once the held gates were tied through 10 MOhm in place of
+1 GOhm, because the operating point no longer needs the transient fallback there, and the hold runs from 57 to
+33 core-minutes with the new conveyor and the read. The whole sign-off still misses the aim of 200
+core-minutes, about 160 minutes on 2 cores, and is listed in signoff/pending.
 
-The whole sign-off misses the aim of 200 core-minutes by about a factor of two, and it is listed in
-signoff/pending. It fits CI's 120 minutes on 8 cores, but not on 2. A correlation run costs 400 to 450 s of
-CPU, against 11 to 17 minutes in the first channel, from half the transistors (no interlocks), xtrtol 20 and
-the slow range started in its own range. Nine tenths of a run is device evaluation, and the sharp edges of the
-logic's switching load set a third of its time points (doc/design_notes.rst, testbenches and time).
+The previous landing's run, ``.ci/run`` on a clean clone of commit 1e2ccb3, took 4,840 s on 8 cores and 524.3
+core-minutes: correlation 269.5, channel hold 57.0, ripple 108.4, stability 26.1, start-up 7.2 and the drawn
+array's hold 56.1. A correlation run costs 250 to 380 s of CPU. Nine tenths of it is device evaluation, and
+the clock's edges set most of its time points (below).
 
 Where a correlation run spends its time
 ---------------------------------------

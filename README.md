@@ -21,10 +21,11 @@ differential output because the code is balanced.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the channel's testbenches at commit 829d447, on the schematic
-with estimated wire loads, at the five locked corners and in both ranges where the row has them (the hold runs
-at tt and ss_cold are of commit 9592c39, with the first conveyor). Every row not met is listed in
-`signoff/pending` with its figure. The drawn array's own figures follow the table.
+The figures below come from `signoff sim` runs of the channel's testbenches at commit 829d447 and, for the hold
+row, from `.ci/run` on a clean clone of commit 733dc04 (the same circuits and testbenches), on the schematic with
+estimated wire loads, at the five locked corners and in both ranges where the row has them. That run ended in
+SIGNOFF OPEN for both configurations. Every row not met is listed in `signoff/pending` with its figure. The
+drawn array's own figures follow the table.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
@@ -32,7 +33,7 @@ at tt and ss_cold are of commit 9592c39, with the first conveyor). Every row not
 | function, corr.psr_db | at least 10 dB | 11.77 dB | ff_hot, fast | 11.77 to 12.03 dB | met at every corner |
 | dr_fast, corr.dr_db | at least 21 dB | 23.87 dB | ff_hot | 23.87 to 24.34 dB | met at every corner |
 | dr_slow, corr.dr_db | at least 21 dB | 23.84 dB | ff_hot | 23.84 to 24.02 dB | met at every corner |
-| held_error, hold.err_pct | at most 3 % | 10.0 % | ff_hot | 7.46 to 10.0 % (tt, ss_cold, sf_hot, ff_hot) | pending |
+| held_error, hold.err_pct | at most 3 % | 10.0 % | ff_hot | 7.37 to 10.0 % | pending |
 | lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 2.89 % | tt, slow, sample 4 | 0.78 to 2.89 % (slow), 0.93 to 2.44 % (fast) | met |
 | ripple, ripple.disturb_db | at most -40 dB | -27.8 dB | ss_cold, slow | -59.6 to -27.8 dB; also missed at sf_hot, fast (-38.3 dB) and fs_cold, slow (-30.4 dB) | pending |
 | pm_amp, stab.pm_amp_deg | at least 55 deg | 58.1 deg | fs_cold, fast | 58.1 to 63.9 deg | met at every corner |
@@ -49,11 +50,10 @@ stretch row dr_60M is printed by the sign-off.
 
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
 end, 1,224 um by 87 um (0.107 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). It
-has no DRC error in the kit's KLayout deck and matches its schematic in LVS (`signoff run
-signoff/dowtap_array.toml`, working tree at commit 1e2ccb3). Its held error on the extracted array is 9.7 %
-(fs_cold) to 39.9 % (ss_cold) of FS, 10.1 % at tt against 4.81 % on the schematic, and with the extracted
-array in the whole channel the correlation at tt reads 9.53 dB over the sidelobes; the channel's testbenches
-therefore keep the schematic.
+has no DRC error in the kit's KLayout deck and matches its schematic in LVS (`.ci/run` on a clean clone of
+commit 733dc04). Its held error on the extracted array is 16.7 % (sf_hot) to 26.1 % (ff_hot) of FS, 19.3 % at
+tt against 7.37 % on the schematic. With the extracted array in the whole channel the correlation at tt read
+9.53 dB over the sidelobes (commit 1e2ccb3), so the channel's testbenches keep the schematic.
 
 ![correlation at tt](doc/corr_tt.png)
 
