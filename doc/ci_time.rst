@@ -3,10 +3,7 @@ CI time
 
 Each testbench runs as one ngspice process on one core, and ``signoff run`` runs as many of them at once as
 the machine has cores. Every deck prints ngspice's ``rusage``, and every post prints the CPU time of its run
-as ``cpu_s``. The table below is the output of ``python3 measure/cpu_time.py build/signoff`` over the runs of
-``make test`` on a clean clone of commit 7fc2ce2 on the 8-core development machine, which stopped after the
-channel's configuration (its verdict was FAIL, because the pending list did not yet hold the ripple and
-pm_loops rows); the drawn array's configuration was then run on its own in the working tree.
+as ``cpu_s``.
 
 Times of the testbenches
 ------------------------
