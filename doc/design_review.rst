@@ -138,8 +138,8 @@ Findings of the first review
      - high
      - Each testbench simulates the fewest chips its figure needs, uses the coarsest step its measures allow,
        and the time of each testbench and of the whole run is recorded.
-     - doc/ci_time.rst: a whole sign-off takes about 750 core-minutes, about 95 to 100 minutes on 8
-       cores, against the aim of 200 core-minutes. Listed in signoff/pending.
+     - doc/ci_time.rst: the whole sign-off of commit 733dc04 took 312 core-minutes and 2,937 s on 8 cores,
+       against the aim of 200 core-minutes. Listed in signoff/pending.
 
 Cases of the second review
 --------------------------
