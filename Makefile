@@ -49,27 +49,20 @@ plots: build/layout/dowtap_array.mag
 
 cosim: $(COSIM)
 
+# benches start from a settled operating point in their own range, so the clear after reset is cut to 8 clocks;
+# the power-up review clears for 1.6 us in either range
+SEQ_PARAMS_fast := -P dowtap_seq_cosim.CLEAR_TICKS=8
+SEQ_PARAMS_slow := -P dowtap_seq_cosim.CLEAR_TICKS=8 -P dowtap_seq_cosim.RESET_RANGE=1
+SEQ_PARAMS_reset_fast := -P dowtap_seq_cosim.CLEAR_TICKS=256
+SEQ_PARAMS_reset_slow := -P dowtap_seq_cosim.CLEAR_TICKS=64 -P dowtap_seq_cosim.RESET_RANGE=1
+
 build/cosim/dowtap_seq.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-# benches start from a settled operating point in their own range, so the clear after reset is cut to 8 clocks
-build/cosim/dowtap_seq_fast.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
+build/cosim/dowtap_seq_%.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=8 -o $@ $^
-
-build/cosim/dowtap_seq_slow.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=8 -P dowtap_seq_cosim.RESET_RANGE=1 -o $@ $^
-
-# the power-up review clears for 1.6 us in either range
-build/cosim/dowtap_seq_reset_fast.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=256 -o $@ $^
-
-build/cosim/dowtap_seq_reset_slow.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -P dowtap_seq_cosim.CLEAR_TICKS=64 -P dowtap_seq_cosim.RESET_RANGE=1 -o $@ $^
+	iverilog -g2012 $(SEQ_PARAMS_$*) -o $@ $^
 
 stimulus: benches/hold_stimulus.sp benches/hold_stimulus_short.sp benches/review/hold_stimulus_long.sp
 
@@ -107,7 +100,7 @@ review: all
 	signoff sim $(CONFIG) op supply_ac --corner $(CORNERS) --at slow=0,1 --out build/review/dc
 	signoff sim $(CONFIG) iv_offset --corner tt --samples 8 --at slow=0,1 --out build/review/iv_offset
 	signoff sim $(CONFIG) bright --corner $(CORNERS) --at slow=0,1 --out build/review/bright
-	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --at lead=0 --out build/review/edge
+	signoff sim $(CONFIG) corr --corner tt --samples 0 --at slow=0 --at fchip=40e6 --at advance=0 --out build/review/edge
 	signoff sim $(CONFIG) flip --corner tt --at slow=0 --at fchip=40e6 --out build/review/flip
 	signoff sim $(CONFIG) hold hold_long --corner tt --at slow=1 --out build/review/hold_slow
 	signoff sim $(CONFIG) reset --corner ss_cold,ff_hot --samples 0 --at slow=0,1 --at fchip=40e6 --at gate_start=0,1 --out build/review/reset

@@ -178,9 +178,10 @@ Held error in the channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The hold testbench read 4.81 % of FS at tt with a gain of +2.3 % of the held current over the bus current, and
-30.6 % at ss_cold, while a one-cell testbench read 0.79 %. In operating-point runs of one written and one held
+30.6 % at ss_cold (sign-off of commit 7fc2ce2), while a one-cell testbench read 0.79 %. In operating-point runs,
+made for this study on the schematic of commit e4087bf and not kept, of one written and one held
 cell on the bias block, the held current stays within 0.30 % of FS of the written one at the five corners with
-q at vsum, and within 0.7 % for q from 0.30 to 0.70 V at ss_cold. A copy of the hold testbench with the summing
+q at vsum, and within 0.7 % for q from 0.30 to 0.70 V at ss_cold. A copy of the hold testbench (not kept) with the summing
 nodes on ideal sources at vsum in place of the current-to-voltage stage read 0.54 % at tt, 1.09 % at ss_cold and
 0.30 % at ff_hot with the same array, conveyor and control lines.
 
@@ -191,8 +192,10 @@ half-tick 3, and the second sample comes just before half-tick 5, where the cell
 both samples follow the last break by 5.75 ns. With this read (hold testbench, schematic of commit 9592c39 with this read,
 the first conveyor) the error is 8.5 % at ss_cold against 30.6 %, but 7.46 % at tt with a gain of +5.2 %: the difference of
 the summing-node currents keeps moving after the break, so part of the gain is the current-to-voltage stage
-holding the summing nodes, not the cell. A cut of the cell with both cascodes in two fingers and q on the shared
-drain (q from 28 to 20 fF) read 4.68 % at tt and 23.1 % at ss_cold with the first read. It needs a drawn cell
+holding the summing nodes, not the cell. With the third conveyor, ``.ci/run`` of commit 733dc04 reads 7.37 %
+(tt) to 10.01 % (ff_hot). A cut of the cell with both cascodes in two fingers and q on the shared
+drain (q from 28 to 20 fF) read 4.68 % at tt and 23.1 % at ss_cold with the first read (hold testbench on a copy of
+commit e4087bf). It needs a drawn cell
 with the shared drain to keep its saving, and was kept out for now.
 
 Bias block
@@ -220,7 +223,8 @@ from 0.972 to 0.922 of 16 a at tt (lag error 7.8 % against 2.8 %, correlation te
 The channel keeps the first cut, and the second cut is kept out of the project until its sinks see a fixed
 voltage.
 
-A conveyor testbench that writes one cell of the array through its bus switch split the first cut's loss at tt
+A conveyor testbench that writes one cell of the array through its bus switch (made for this study on the
+schematic of commit e4087bf and not kept) split the first cut's loss at tt
 into -1.24 % from the sinks (iin moved 11.5 mV over the standard input's two levels) and -0.27 % from the
 keep-on return, whose drain follows the bus over 64 mV (fast range). The loss is not the knee: the sinks'
 gds/Id stays at 0.35 to 0.6/V for L from 2 to 8 um and Vds from 0.15 to 0.45 V, and a self-cascode needs more
@@ -235,13 +239,15 @@ L 0.2 um lift its gate, and with it n1, clear of the mirror's knee. With the fir
 there. The keep-on return is cascoded, and so are the two replica feeds, from one long PMOS diode, which moved
 the mid-scale offset from -5.6 to -0.8 % of FS. In the conveyor testbench the gain error fell to -0.31 %
 (fast) and -0.32 % (slow) at tt, and the correlation peak rose to 0.986 (fast) and 0.987 (slow) of 16 a, with
-lag errors of 1.42 and 1.29 % (correlation testbench at tt without mismatch, schematic). The integrator leaves
+lag errors of 1.42 and 1.29 % (correlation testbench at tt without mismatch, schematic of commit e4087bf with
+this conveyor). The integrator leaves
 a tail of up to 0.47 % of a 2 FS step at 18.75 ns at tt, against 0.1 % before. A CB1 of 37 fF rang and one of
 216 fF left a slower tail, both above 1.3 %. The loop keeps 69 to 75 degrees (fast) and 59 to 90 degrees
 (slow) at the five corners, with a peak loop gain of 2.4 to 12.6. At the other corners the gain error is -0.31
 to -0.43 % (fast) and -0.42 to -1.33 % (slow, worst at ff_hot and fs_cold, where iin sits at 0.11 to 0.14 V),
 and a step to 2 FS is still 1.1 to 1.5 % of the step from its final value at 18.75 ns at ff_hot and ss_cold
-(fast) and sf_hot (slow), against the write path's 0.3 %. The correlation at ss_cold in the fast range reads a
+(fast) and sf_hot (slow), against the write path's 0.3 %. The correlation at ss_cold in the fast range (same
+schematic) reads a
 peak of 1.030 of 16 a and a lag error of 3.05 % without mismatch.
 
 With the third cut, the start-up testbench at ss_cold with the 100 us supply ramp stops with a time step too
@@ -275,7 +281,8 @@ fs_cold stand in signoff/pending.
 
 The output offset over mismatch (testbench iv_offset, 8 seeds at tt) fell from sigma 0.71 % (fast) and 1.66 %
 (slow) of 16 a at commit bcf2b95 to 0.42 % and 0.43 % (worst 0.74 and 0.72 %) with the replica load of commit
-9592c39. Giving the kit's mismatch to one device group at a time over 30 seeds splits it (rms, fast and slow, in
+9592c39. Giving the kit's mismatch to one device group at a time over 30 seeds (iv_offset on copies of commit 9592c39)
+splits it (rms, fast and slow, in
 % of 16 a): the replica load 0.36 and 0.38, the common-mode feedback load 0.32 and 0.28, the input pair 0.20 and
 0.19, the cmi's sinks 0.16 and 0.32, the cmi's sources 0.05 and 0.09, the class-AB feeds 0.07 and 0.09, Rf 0.01.
 The loads (60 uA, gm 0.99 mS together) outweigh the input pair (0.70 mS). Four times the area on the loads and
@@ -320,7 +327,7 @@ gain started at 180 degrees, and at fs_cold and sf_hot its phase passed 180 degr
 100 to 280. Above the cmi's crossover (about 3 MHz) the summing nodes follow the output common mode through Rf.
 A higher input common mode lowers the tail current through the tail's output conductance, which pulls xp and
 xn down and the outputs up, so this path is positive feedback, and it closes outside the break pair cmfo,
-cmfi. In the stability testbench an ideal 80 uA tail gave 55 to 62 degrees, an ideal tail with 20 uS across
+cmfi. In the stability testbench (trial copies of the amplifier of commit e4087bf) an ideal 80 uA tail gave 55 to 62 degrees, an ideal tail with 20 uS across
 it still held, and 50 uS failed. The L 1 um tail has 26 uS at sf_hot and sits in triode at ss_cold (0.108 V
 against a Vdsat of 0.150 V). An L 2 um tail of 60 uA with a doubled input pair gave 58 degrees at sf_hot
 and 54 at fs_cold but still failed at ss_cold, where about 0.14 V is left across the tail. At that voltage
@@ -332,13 +339,13 @@ current with the input common mode, in saturation or in triode, now leaves the l
 the cmfb sinks keep 20 uA each with a 20 uA cmfb tail. The replica mirror is L 1 um for the loop gain at xp.
 The same length on the cmfb mirror put a pole at cmfo and took the common-mode margin to 51 degrees at
 ss_cold, so that mirror stays at L 0.5 um. The differential loop gain at tt rose from 270 to 313, and the
-correlation at tt in the fast range reads a peak of 0.973 of 16 a, a lag error of 2.67 % and a fitted R_T
+correlation at tt in the fast range (schematic of commit 9592c39) reads a peak of 0.973 of 16 a, a lag error of 2.67 % and a fitted R_T
 1.08 % under the lone Rf, against 0.971, 2.91 % and 1.31 % with the mirror at L 0.5 um.
 
 The class-AB replicas now draw from bias units (the amplifier's vbn diode, which had no load until then, and
 the cmi's vbn diode), so they follow the range. At ss_cold in the fast range the two PMOS gates leave the
 amplifier's sink 65 mV, and it runs in triode with less than its 10 uA, as the resistor did. The slow-range
-power at tt fell from 0.649 to 0.403 mW (corr at tt in the slow range, which reads a lag error of 3.29 %
+power at tt fell from 0.649 to 0.403 mW (corr at tt in the slow range at commit 9592c39, which reads a lag error of 3.29 %
 and a fitted R_T 0.78 % under the lone Rf).
 
 In the stability testbench at ff_hot in the slow range, each held memory gate sits 30 to 115 mV above the

@@ -94,10 +94,10 @@ Findings of the first review
        leaves about 2.6 % of inter-symbol error at the peak.
      - medium
      - The standard input leads the filter by a quarter chip, so the conveyor settles into the dump first.
-     - Every correlation testbench uses the quarter-chip lead. Runs at tt in the fast range (``make review``,
-       on the schematic at commit 65a7812): with the edge at tick 0 (``lead=0``) the peak is 0.991 of 16 a
-       and lag_err_pct 2.11 %, against 0.972 and 2.78 % with the lead, so the lead does not buy the
-       settling it was meant to, and the loss of peak with it is not yet explained (listed with lag_error).
+     - Every correlation testbench puts the input a quarter chip ahead. Runs at tt in the fast range (``make
+       review``, on the schematic at commit 65a7812): with the edge at tick 0 (parameter ``advance=0``) the peak
+       is 0.991 of 16 a and lag_err_pct 2.11 %, against 0.972 and 2.78 % with the quarter-chip advance, so the
+       advance does not buy the settling it was meant to, and the loss of peak with it is not yet explained.
        Testbench ``flip``, whose code is inverted every other period so that no gate is pre-charged by the
        period before: peaks 0.973 (inverted) and 0.973 (code) of 16 a, the chip after the inverted peak
        0.12 % of 16 a from its ideal, lag_err_pct 2.71 %, the same as with the periodic input.
