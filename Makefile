@@ -14,9 +14,9 @@ BENCH ?= corr
 CORNER ?= tt
 CONFIG := signoff/dowtap.toml
 
-.PHONY: all netlists layout plots cosim stimulus sim unit test demo review xtrtol chgtol crossed clean
+.PHONY: all netlists layout extract plots cosim stimulus sim unit test demo review xtrtol chgtol crossed clean
 
-all: netlists layout cosim stimulus
+all: netlists layout extract cosim stimulus
 
 netlists: $(NETLISTS) build/netlist/dowtap_array.spice
 
@@ -27,9 +27,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt"; rm -f $@; exit 1; }
 
-# the array's schematic for LVS: its leaf cells and the SPICE level above them, less the estimated wire loads
+# the array's schematic for LVS: its leaf cells and the SPICE level above them
 build/netlist/dowtap_array.spice: $(ARRAY_CELLS:%=build/netlist/%.spice) spice/dowtap_array.sp
-	cat $^ | grep -v '^xw_' > $@
+	cat $^ > $@
 
 # the drawn array; Magic writes its generated devices beside it
 layout: build/layout/dowtap_array.mag
@@ -38,6 +38,12 @@ build/layout/dowtap_array.mag: layout/dowtap_array.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dowtap_array.tcl > magic.out 2>&1
 	@grep -q '^<< end >>' $@ || { echo "$@: Magic wrote no layout, see build/layout/magic.out"; exit 1; }
+
+# the drawn array extracted, with its LVS match, for the channel's testbenches
+extract: build/extracted/dowtap_array.spice
+
+build/extracted/dowtap_array.spice: build/layout/dowtap_array.mag build/netlist/dowtap_array.spice
+	signoff extract signoff/dowtap_array.toml dowtap_array
 
 # the layout's pictures in doc/, from a GDS that Magic writes of the built array
 PYTHON_EXE ?= python3
@@ -66,12 +72,13 @@ build/cosim/dowtap_seq_%.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.s
 
 stimulus: benches/hold_stimulus.sp benches/hold_stimulus_short.sp benches/review/hold_stimulus_long.sp
 
-# the staircase and full-scale steps from each extreme; the short one has the staircase and one pass
+# the staircase and one pass of full-scale steps, down and up in turn; the drawn array's short one has the
+# staircase alone, because the channel's testbench steps the same extracted array
 benches/hold_stimulus.sp: benches/gen_hold.py measure/hold.py
-	python3 benches/gen_hold.py $@ 3
+	python3 benches/gen_hold.py $@ 2
 
 benches/hold_stimulus_short.sp: benches/gen_hold.py measure/hold.py
-	python3 benches/gen_hold.py $@ 2
+	python3 benches/gen_hold.py $@ 1
 
 # the staircase and one pass with 32-chip holds, for the droop review
 benches/review/hold_stimulus_long.sp: benches/gen_hold.py measure/hold.py

@@ -96,15 +96,70 @@ proc channels {devices} {
     return $nets
 }
 
+# a switching net: the control lines and the nodes of the cell's own logic
+proc switching {net} {
+    return [regexp {^((wr|p|n)[0-9]*|wrb|bc|x1|x2|clr|dump)$} $net]
+}
+
+# quiet tracks from the memory gate outwards: its own drain loop first, q last
+proc quiet_rank {a b} {
+    set rank {g m rc a q}
+    set i [lsearch $rank $a]
+    set j [lsearch $rank $b]
+    if {$i < 0} { set i 99 }
+    if {$j < 0} { set j 99 }
+    return [expr {$i - $j}]
+}
+
+# riser columns from the left: quiet nets, the supplies, then switching nets, so the memory gate's riser,
+# which runs up past channel C to its capacitor, has no control line beside it
+proc riser_order {nets} {
+    set quiet {}
+    set supplies {}
+    set loud {}
+    foreach net $nets {
+        if {[switching $net]} {
+            lappend loud $net
+        } elseif {$net in {vssa vdda vddd vssd}} {
+            lappend supplies $net
+        } else {
+            lappend quiet $net
+        }
+    }
+    return [concat $quiet $supplies $loud]
+}
+
+# the slice's own nets of a channel, switching and quiet apart, quiet from the memory gate outwards
+proc locals {devices globals channel} {
+    set list [dict get $globals $channel]
+    set quiet {}
+    set loud {}
+    foreach net [dict get [channels $devices] $channel] {
+        if {[lsearch $list $net] >= 0} { continue }
+        if {[switching $net]} { lappend loud $net } else { lappend quiet $net }
+    }
+    return [list [lsort -command quiet_rank $quiet] $loud]
+}
+
+# Switching and quiet nets keep two empty ("spare") tracks apart, and the NMOS devices with quiet gates sit
+# at the right end of the row, so no control line's stub crosses a memory gate's track or the cascode loop's.
+# In channel B the quiet nets take the tracks nearest the NMOS row, below the globals, padded to the same
+# count in every slice, so the stubs from q and the memory gate that leave one switch run side by side only a
+# short way.
 proc ordered {devices globals} {
-    set nets [channels $devices]
+    global quiet_slots
     set order [dict create]
     foreach channel {A B C} {
         set list [dict get $globals $channel]
-        foreach net [dict get $nets $channel] {
-            if {[lsearch $list $net] < 0} { lappend list $net }
+        lassign [locals $devices $globals $channel] quiet loud
+        if {$channel eq "B"} {
+            while {[llength $quiet] < $quiet_slots} { lappend quiet spare }
+            dict set order $channel [concat $quiet $list spare spare $loud]
+        } elseif {[llength $quiet] == 0 || [llength $loud] == 0} {
+            dict set order $channel [concat $list $loud $quiet]
+        } else {
+            dict set order $channel [concat $list $loud spare spare $quiet]
         }
-        dict set order $channel $list
     }
     return $order
 }
@@ -205,7 +260,7 @@ proc slice {prefix x0 devices caps frame order ports} {
     set taps [dict create vssa [dict get $frame ptap] vdda [dict get $frame ntap] vddd [expr {[dict get $frame ntap] + 0.8}]]
     set nets {}
     dict for {key xs} $stubs { lappend nets [lindex [split $key ,] 1] }
-    foreach net [lsort -unique $nets] {
+    foreach net [riser_order [lsort -unique $nets]] {
         set ys {}
         foreach channel {A B C} {
             if {[dict exists $stubs $channel,$net]} { lappend ys [track_y $frame $order $channel $net] }
@@ -275,11 +330,15 @@ proc slice {prefix x0 devices caps frame order ports} {
 }
 
 # the slices, as in the cell, steer, dump and dummy schematics: name, kind, W, L (um), terminals
+# the bus and both summing nodes each run between two vssa shields three tracks away, so they couple to no
+# other row-long line, sump and sumn see the same neighbours in every slice, and the wide spacing keeps
+# their capacitance low
 set globals {
     A {clr}
-    B {vssa vssd vdda vddd bus sump sumn}
-    C {vbp ibcas clr}
+    B {vddd vssd vdda vssa spare spare bus spare spare shield1 spare spare sump spare spare shield2 spare spare sumn spare spare shield3}
+    C {vbp ibcas spare spare clr}
 }
+set shields {shield1 shield2 shield3}
 set cell {
     {mj pmos 8 1 {G vbp D a S vdda B vdda}}
     {mjc pmos 16 0.5 {G ibcas D q S a B vdda}}
@@ -288,19 +347,19 @@ set cell {
     {mnp1 pmos 0.6 0.13 {G p D x1 S vddd B vddd}}
     {mnp2 pmos 0.6 0.13 {G n D x2 S x1 B vddd}}
     {mnp3 pmos 0.6 0.13 {G clr D bc S x2 B vddd}}
-    {mmc nmos 8 0.3 {G rc D q S m B vssa}}
-    {mm nmos 4 0.3 {G g D m S vssa B vssa}}
-    {ma nmos 12 1 {G m D rc S vssa B vssa}}
-    {ms1 nmos 1 0.3 {G wr D q S g B vssa}}
-    {msd nmos 0.5 0.3 {G wrb D g S g B vssa}}
     {min nmos 0.3 0.13 {G wr D wrb S vssd B vssa}}
-    {mb nmos 2 0.3 {G bc D bus S q B vssa}}
-    {mc nmos 0.3 0.3 {G clr D q S g B vssa}}
     {mnn1 nmos 0.3 0.13 {G p D bc S vssd B vssa}}
     {mnn2 nmos 0.3 0.13 {G n D bc S vssd B vssa}}
     {mnn3 nmos 0.3 0.13 {G clr D bc S vssd B vssa}}
+    {mb nmos 2 0.3 {G bc D bus S q B vssa}}
     {mp nmos 2 0.3 {G p D q S sump B vssa}}
     {mn nmos 2 0.3 {G n D q S sumn B vssa}}
+    {ms1 nmos 1 0.3 {G wr D q S g B vssa}}
+    {msd nmos 0.5 0.3 {G wrb D g S g B vssa}}
+    {mc nmos 0.3 0.3 {G clr D q S g B vssa}}
+    {mmc nmos 8 0.3 {G rc D q S m B vssa}}
+    {mm nmos 4 0.3 {G g D m S vssa B vssa}}
+    {ma nmos 12 1 {G m D rc S vssa B vssa}}
 }
 set cell_caps {{cg 10 10 g vssa}}
 set dump {
@@ -336,6 +395,10 @@ proc renamed {devices k} {
 
 # the row: dummy, sixteen slices, the dump, dummy
 load dowtap_array
+set quiet_slots 0
+foreach devices [list $cell $dump $dummy] {
+    set quiet_slots [expr {max($quiet_slots, [llength [lindex [locals $devices $globals B] 0]])}]
+}
 set frame [frame [list $cell $dump $dummy] $globals]
 set order [ordered $cell $globals]
 set x 0
@@ -362,9 +425,22 @@ lassign [slice dr_ [expr {$x + 0.6}] $dummy {} $frame [ordered $dummy $globals] 
 # row-long tracks, the substrate rail, and the row's ports at its left end
 dict for {channel nets} $globals {
     foreach net $nets {
+        if {$net eq "spare"} { continue }
         set y [track_y $frame $order $channel $net]
         rect metal2 -0.5 [expr {$y - 0.13}] $x [expr {$y + 0.13}]
     }
+}
+
+# shields joined to the vssa track past both ends of the row
+set low [track_y $frame $order B vssa]
+set high [track_y $frame $order B [lindex $shields end]]
+foreach column [list -1.3 [expr {$x + 0.8}]] {
+    foreach net [concat vssa $shields] {
+        set y [track_y $frame $order B $net]
+        rect metal2 [expr {min($column - 0.3, -0.5)}] [expr {$y - 0.13}] [expr {max($column + 0.3, $x)}] [expr {$y + 0.13}]
+        via 2 $column $y
+    }
+    rect metal3 [expr {$column - 0.13}] [expr {$low - 0.13}] [expr {$column + 0.13}] [expr {$high + 0.13}]
 }
 set y [dict get $frame ptap]
 rect ptap -0.5 [expr {$y - 0.25}] $x [expr {$y + 0.25}]

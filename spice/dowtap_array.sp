@@ -47,76 +47,4 @@ xdump vdda vssa vddd vssd bus dump vbp ibcas dowtap_dump
 xdummy_left vdda vssa bus dowtap_dummy
 xdummy_right vdda vssa bus dowtap_dummy
 
-* wire loads, estimated for an 18-slice row at 12 um pitch; the array's schematic for LVS leaves them out
-xw_bus bus vssa cparasitic c=60f
-xw_sump sump vssa cparasitic c=70f
-xw_sumn sumn vssa cparasitic c=70f
-xw_vbp vbp vdda cparasitic c=50f
-xw_ibcas ibcas vdda cparasitic c=50f
-xw_clr clr vssd cparasitic c=50f
-xw_dump dump vssd cparasitic c=10f
-xw_q0 q0 vssa cparasitic c=5f
-xw_q1 q1 vssa cparasitic c=5f
-xw_q2 q2 vssa cparasitic c=5f
-xw_q3 q3 vssa cparasitic c=5f
-xw_q4 q4 vssa cparasitic c=5f
-xw_q5 q5 vssa cparasitic c=5f
-xw_q6 q6 vssa cparasitic c=5f
-xw_q7 q7 vssa cparasitic c=5f
-xw_q8 q8 vssa cparasitic c=5f
-xw_q9 q9 vssa cparasitic c=5f
-xw_q10 q10 vssa cparasitic c=5f
-xw_q11 q11 vssa cparasitic c=5f
-xw_q12 q12 vssa cparasitic c=5f
-xw_q13 q13 vssa cparasitic c=5f
-xw_q14 q14 vssa cparasitic c=5f
-xw_q15 q15 vssa cparasitic c=5f
-xw_p0 p0 vssd cparasitic c=15f
-xw_n0 n0 vssd cparasitic c=15f
-xw_wr0 wr0 vssd cparasitic c=15f
-xw_p1 p1 vssd cparasitic c=15f
-xw_n1 n1 vssd cparasitic c=15f
-xw_wr1 wr1 vssd cparasitic c=15f
-xw_p2 p2 vssd cparasitic c=15f
-xw_n2 n2 vssd cparasitic c=15f
-xw_wr2 wr2 vssd cparasitic c=15f
-xw_p3 p3 vssd cparasitic c=15f
-xw_n3 n3 vssd cparasitic c=15f
-xw_wr3 wr3 vssd cparasitic c=15f
-xw_p4 p4 vssd cparasitic c=15f
-xw_n4 n4 vssd cparasitic c=15f
-xw_wr4 wr4 vssd cparasitic c=15f
-xw_p5 p5 vssd cparasitic c=15f
-xw_n5 n5 vssd cparasitic c=15f
-xw_wr5 wr5 vssd cparasitic c=15f
-xw_p6 p6 vssd cparasitic c=15f
-xw_n6 n6 vssd cparasitic c=15f
-xw_wr6 wr6 vssd cparasitic c=15f
-xw_p7 p7 vssd cparasitic c=15f
-xw_n7 n7 vssd cparasitic c=15f
-xw_wr7 wr7 vssd cparasitic c=15f
-xw_p8 p8 vssd cparasitic c=15f
-xw_n8 n8 vssd cparasitic c=15f
-xw_wr8 wr8 vssd cparasitic c=15f
-xw_p9 p9 vssd cparasitic c=15f
-xw_n9 n9 vssd cparasitic c=15f
-xw_wr9 wr9 vssd cparasitic c=15f
-xw_p10 p10 vssd cparasitic c=15f
-xw_n10 n10 vssd cparasitic c=15f
-xw_wr10 wr10 vssd cparasitic c=15f
-xw_p11 p11 vssd cparasitic c=15f
-xw_n11 n11 vssd cparasitic c=15f
-xw_wr11 wr11 vssd cparasitic c=15f
-xw_p12 p12 vssd cparasitic c=15f
-xw_n12 n12 vssd cparasitic c=15f
-xw_wr12 wr12 vssd cparasitic c=15f
-xw_p13 p13 vssd cparasitic c=15f
-xw_n13 n13 vssd cparasitic c=15f
-xw_wr13 wr13 vssd cparasitic c=15f
-xw_p14 p14 vssd cparasitic c=15f
-xw_n14 n14 vssd cparasitic c=15f
-xw_wr14 wr14 vssd cparasitic c=15f
-xw_p15 p15 vssd cparasitic c=15f
-xw_n15 n15 vssd cparasitic c=15f
-xw_wr15 wr15 vssd cparasitic c=15f
 .ends
