@@ -80,5 +80,9 @@ aout [dwr0 dwr1 dwr2 dwr3 dwr4 dwr5 dwr6 dwr7 dwr8 dwr9 dwr10 dwr11 dwr12 dwr13 
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 ddump dclr drng dvalid]
 + [lwr0 lwr1 lwr2 lwr3 lwr4 lwr5 lwr6 lwr7 lwr8 lwr9 lwr10 lwr11 lwr12 lwr13 lwr14 lwr15
 + lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 lp8 lp9 lp10 lp11 lp12 lp13 lp14 lp15
-+ ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 ln15 ldump lclr lrng lvalid] from_logic
++ ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 ln8 ln9 ln10 ln11 ln12 ln13 ln14 ln15 ldump lclr lrng_logic lvalid] from_logic
+
+* the range line held in the run's range from the operating point on, as in the correlation testbench
+vctl_rng lrng 0 {slow*vddd}
+clogic_rng lrng_logic 0 5f
 clogic_valid lvalid 0 5f

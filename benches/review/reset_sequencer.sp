@@ -2,6 +2,8 @@
 * 50 Ohm; it leaves reset in the range of the run, and its clear after reset lasts 1.6 us, longer than the bias
 * start-up at every corner
 
+.param range_from_logic=1
+
 .if (slow > 0.5)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dowtap_seq_reset_slow.vvp"] delay=150p
 .else
