@@ -20,12 +20,14 @@ def staircase():
 
 
 def passes():
-    # a staircase, then full-scale steps from the opposite extreme with the bus there first
+    # a staircase, then full-scale steps from the opposite extreme with the bus there first, down for even
+    # cells and up for odd ones, then the other way
+    down = np.where(np.arange(CELLS) % 2 == 0, -0.9, 0.9)
     return [
         (staircase(), None),
-        (np.full(CELLS, -0.9), 0.9),
-        (np.full(CELLS, 0.9), -0.9),
-        (np.full(CELLS, -0.9), 0.9),
+        (down, -down),
+        (-down, down),
+        (down, -down),
     ]
 
 
@@ -35,7 +37,7 @@ def schedule(count=4, hold=HOLD_CHIPS):
     for number, (levels, before) in enumerate(passes()[:count]):
         for cell in range(CELLS):
             chip = START_CHIPS + (hold + 1) * number + cell
-            writes[chip] = (cell, levels[cell], before)
+            writes[chip] = (cell, levels[cell], None if before is None else before[cell])
             reads[chip + hold] = (cell, chip)
     return writes, reads
 
@@ -95,7 +97,8 @@ def main(folder):
     residual = held - (offset + gain * written)
     print(f"err_pct = {100 * np.max(np.abs(error)):.4f}")
     print(f"err_staircase_pct = {100 * np.max(np.abs(error[:CELLS])):.4f}")
-    print(f"err_step_pct = {100 * np.max(np.abs(error[CELLS:])):.4f}")
+    if len(error) > CELLS:
+        print(f"err_step_pct = {100 * np.max(np.abs(error[CELLS:])):.4f}")
     print(f"offset_pct = {100 * offset:.4f}")
     print(f"gain_err_pct = {100 * (gain - 1):.4f}")
     print(f"residual_pct = {100 * np.max(np.abs(residual)):.4f}")

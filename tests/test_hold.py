@@ -120,3 +120,10 @@ def test_hold_length_outside_the_schedule_fails(tmp_path):
     (tmp_path / "samples.txt").write_text("0 1 0 2 0 3 0 4\n")
     with pytest.raises(MeasureError, match="hold of 8 chips"):
         hold.main(str(tmp_path))
+
+
+def test_two_passes_step_every_cell_once_each_way_in_turn():
+    writes, _ = hold.schedule(2)
+    steps = {cell: (level, before) for cell, level, before in writes.values() if before is not None}
+    assert sorted(steps) == list(range(16))
+    assert all(level == pytest.approx(0.9 if cell % 2 else -0.9) for cell, (level, _) in steps.items())
