@@ -40,25 +40,25 @@ C {lab_pin.sym} 2480 200 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 230 0 1 {name=l22 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2520 200 0 1 {name=l23 sig_type=std_logic lab=vssa}
 T {sink diode} 2440 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP5 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP5 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l24 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 520 0 0 {name=l25 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 20 550 0 1 {name=l26 sig_type=std_logic lab=dsense}
 C {lab_pin.sym} 20 520 0 1 {name=l27 sig_type=std_logic lab=tail}
-T {sense of sump, l=2u for offset} -60 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=MP6 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense of sump, small gate on the summing node} -60 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=MP6 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 490 0 1 {name=l28 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 480 520 0 0 {name=l29 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 520 550 0 1 {name=l30 sig_type=std_logic lab=dsense}
 C {lab_pin.sym} 520 520 0 1 {name=l31 sig_type=std_logic lab=tail}
-T {sense of sumn, l=2u for offset} 440 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=MP7 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense of sumn, small gate on the summing node} 440 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=MP7 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 490 0 1 {name=l32 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 520 0 0 {name=l33 sig_type=std_logic lab=vsum}
 C {lab_pin.sym} 1020 550 0 1 {name=l34 sig_type=std_logic lab=loopout}
 C {lab_pin.sym} 1020 520 0 1 {name=l35 sig_type=std_logic lab=tail}
 T {vsum side, matches the sense pair} 940 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=MP7B l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=MP7B l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 490 0 1 {name=l36 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1480 520 0 0 {name=l37 sig_type=std_logic lab=vsum}
 C {lab_pin.sym} 1520 550 0 1 {name=l38 sig_type=std_logic lab=loopout}

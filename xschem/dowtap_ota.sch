@@ -111,13 +111,13 @@ C {lab_pin.sym} 2520 810 0 1 {name=l68 sig_type=std_logic lab=repn}
 C {lab_pin.sym} 2480 840 0 0 {name=l69 sig_type=std_logic lab=repn}
 C {lab_pin.sym} 2520 870 0 1 {name=l70 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2520 840 0 1 {name=l71 sig_type=std_logic lab=vssa}
-T {replica of output nmos at 1/6} 2440 890 0 0 0.15 0.15 {}
+T {replica of output nmos at 1/9} 2440 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=MP10 l=0.4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l72 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1160 0 0 {name=l73 sig_type=std_logic lab=repp}
 C {lab_pin.sym} 20 1190 0 1 {name=l74 sig_type=std_logic lab=repp}
 C {lab_pin.sym} 20 1160 0 1 {name=l75 sig_type=std_logic lab=vdda}
-T {replica of output pmos at 1/6} -60 1210 0 0 0.15 0.15 {}
+T {replica of output pmos at 1/9} -60 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1160 0 0 {name=MP11 l=0.4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1130 0 1 {name=l76 sig_type=std_logic lab=repp}
 C {lab_pin.sym} 480 1160 0 0 {name=l77 sig_type=std_logic lab=vbpf}
@@ -130,54 +130,54 @@ C {lab_pin.sym} 980 1160 0 0 {name=l201 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 1190 0 1 {name=l202 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1020 1160 0 1 {name=l203 sig_type=std_logic lab=vssa}
 T {pmos replica sink 10 uA, divided with ibamp in the slow range, in triode at ss_cold fast} 940 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1160 0 0 {name=MN12 l=0.4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1160 0 0 {name=MN12 l=0.4u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1130 0 1 {name=l82 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1480 1160 0 0 {name=l83 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1520 1190 0 1 {name=l84 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1520 1160 0 1 {name=l85 sig_type=std_logic lab=vssa}
-T {output nmos 60 uA, l=0.4u for low threshold} 1440 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1160 0 0 {name=MN13 l=0.4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output nmos 90 uA, l=0.4u for low threshold, gm for the second pole} 1440 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1160 0 0 {name=MN13 l=0.4u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1130 0 1 {name=l86 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1980 1160 0 0 {name=l87 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2020 1190 0 1 {name=l88 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2020 1160 0 1 {name=l89 sig_type=std_logic lab=vssa}
-T {output nmos 60 uA, l=0.4u for low threshold} 1940 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1160 0 0 {name=MP14 l=0.4u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output nmos 90 uA, l=0.4u for low threshold, gm for the second pole} 1940 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1160 0 0 {name=MP14 l=0.4u w=108u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 1130 0 1 {name=l90 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2480 1160 0 0 {name=l91 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 2520 1190 0 1 {name=l92 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2520 1160 0 1 {name=l93 sig_type=std_logic lab=vdda}
-T {output pmos 60 uA, wide for low vsg} 2440 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MP15 l=0.4u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output pmos 90 uA, wide for low vsg, gm for the second pole} 2440 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MP15 l=0.4u w=108u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 1 {name=l94 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1480 0 0 {name=l95 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 20 1510 0 1 {name=l96 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 1480 0 1 {name=l97 sig_type=std_logic lab=vdda}
-T {output pmos 60 uA, wide for low vsg} -60 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 500 1480 0 0 {name=R3 w=1u l=10u model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {output pmos 90 uA, wide for low vsg, gm for the second pole} -60 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 500 1480 0 0 {name=R3 w=1u l=15u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1450 0 1 {name=l98 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 1510 0 1 {name=l99 sig_type=std_logic lab=zp}
-T {nulling resistor 2.6 kohm} 440 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1480 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {nulling resistor 3.9 kohm} 440 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1480 0 0 {name=C1 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1450 0 1 {name=l100 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1000 1510 0 1 {name=l101 sig_type=std_logic lab=xp}
-T {miller cap 0.3 pf to nmos gate} 940 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 1480 0 0 {name=R4 w=1u l=10u model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {miller cap 0.24 pf to nmos gate, small for the loop's speed} 940 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 1480 0 0 {name=R4 w=1u l=15u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1450 0 1 {name=l102 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 1510 0 1 {name=l103 sig_type=std_logic lab=zn}
-T {nulling resistor 2.6 kohm} 1440 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1480 0 0 {name=C2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {nulling resistor 3.9 kohm} 1440 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1480 0 0 {name=C2 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1450 0 1 {name=l104 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 2000 1510 0 1 {name=l105 sig_type=std_logic lab=xn}
-T {miller cap 0.3 pf to nmos gate} 1940 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 1480 0 0 {name=C3 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {miller cap 0.24 pf to nmos gate, small for the loop's speed} 1940 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1480 0 0 {name=C3 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1450 0 1 {name=l106 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 2500 1510 0 1 {name=l107 sig_type=std_logic lab=yp}
-T {miller cap 0.3 pf to pmos gate} 2440 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C4 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {miller cap 0.24 pf to pmos gate, small for the loop's speed} 2440 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C4 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l108 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 0 1830 0 1 {name=l109 sig_type=std_logic lab=yn}
-T {miller cap 0.3 pf to pmos gate} -60 1850 0 0 0.15 0.15 {}
+T {miller cap 0.24 pf to pmos gate, small for the loop's speed} -60 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 500 1800 0 0 {name=R1 w=0.5u l=40u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1770 0 1 {name=l110 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 1830 0 1 {name=l111 sig_type=std_logic lab=cms}
