@@ -198,6 +198,20 @@ drain (q from 28 to 20 fF) read 4.68 % at tt and 23.1 % at ss_cold with the firs
 commit e4087bf). It needs a drawn cell
 with the shared drain to keep its saving, and was kept out for now.
 
+The motion comes from the amplifier's differential loop. A copy of the hold testbench with one pass of the
+staircase and the summing-node voltages saved (tt, commit 8d8b84c, not kept) reads 4.66 % with a gain of
++4.5 %. When a read cell changes sides, the difference of the summing nodes dips by about 11 mV and is still
+recovering at about 2 mV/ns at the second sample. Adding 0.45 pF times each node's slope to its port current
+brings the same reads to about 1 %. Over the read the summing nodes' common mode moves by less than 2 mV and
+the cmi's loop node drifts by a few millivolts a chip, so neither common-mode loop sets the error.
+
+The summing node follows the output's slope divided by the amplifier's unity-gain frequency, and the output
+settles through a closed-loop pair near 40 MHz, set by the feedback factor's pole (Rf with Cf and about 1 pF on
+each summing node) and zero (Rf Cf). Its decay time of 3 to 4 ns leaves the summing nodes moving 5.75 ns
+after the break. With the faster loop of the current-to-voltage stage below, the hold testbench reads 2.98 %
+at tt, 2.52 % at fs_cold, 4.57 % at ff_hot, 4.82 % at sf_hot and 6.67 % at ss_cold (schematic of commit
+5bca102, doc/attempts/held_error-1.rst).
+
 Bias block
 ~~~~~~~~~~
 
@@ -291,6 +305,32 @@ at four times its area gave 0.33 % with pm_amp_cm 47.6 degrees at ss_cold, becau
 sinks at four times their area gave 0.416 % and 0.393 %, kept every locked-corner margin, and took the cmi loop
 at ff_passives_high in the slow range from 40 to 36.4 degrees; that cut was kept out. A lower offset needs the
 loads resized together with the common-mode compensation.
+
+To hold the summing nodes during a read, the amplifier's output devices carry 90 uA instead of 60 uA, the
+Miller capacitors are 0.24 pF instead of 0.3 pF with 3.9 kOhm nulling resistors, and the cmi's sense pair is
+5 um by 0.5 um instead of 20 um by 2 um, which takes about 0.19 pF of gate capacitance off each summing node.
+The sense pair's offset moves only the common mode of the summing nodes, which Rf carries as a common-mode
+current. A step testbench (the stability testbench's held array with a 9 uA differential step at the summing
+nodes, read 5.75 ns after the break, not kept) ranked the candidates at tt in the fast range:
+
+=====================================================  ==========  =============
+candidate                                              pm_amp      error (% FS)
+=====================================================  ==========  =============
+first cut                                              62.9        3.30
+Miller capacitors 0.15 pF                              43.2        1.98
+output at 90 uA, 0.2 pF, 3.9 kOhm                      61.5        1.78
+output at 90 uA, 0.2 pF, 5.2 kOhm                      54.9        1.14
+output at 90 uA, 0.24 pF, 3.9 kOhm, small sense pair   62.5        1.71
+output at 105 uA, 0.24 pF, 3.9 kOhm, small sense pair  63.3        1.85
+Cf 1.0 pF instead of 0.75 pF                                       2.46
+Cf 0.5 pF                                                          4.30
+=====================================================  ==========  =============
+
+The fifth row is the cut that was kept. A wider output stage adds gate capacitance at xp and yp and gains
+nothing beyond 90 uA. A larger Cf damps the ring but slows the output, which must settle within R. A 50 kOhm
+rppd in series with each cmi sense gate took the same capacitance off the summing nodes but left a slow tail at
+its RC of about 10 ns, so the smaller pair was taken instead. The error falls steeply with the loop's margin,
+and the 55 degrees required of pm_amp leave no room for a smaller Miller capacitor at this power.
 
 Testbenches and time
 ~~~~~~~~~~~~~~~~~~~~
