@@ -38,4 +38,9 @@ In a step testbench (the stability testbench's held array with a 9 uA differenti
 half at the make and the rest at the break, read 5.75 ns after the break) the error fell from 3.30 to 1.71 % of
 FS at tt, from 3.28 to 1.55 % at ss_cold and from 3.70 to 2.02 % at ff_hot.
 
+Correlation testbench at commit 5bca102, without mismatch: power 1.440 mW (fast) and 0.437 mW (slow) at tt,
+against 1.35 and 0.404 mW before. At tt psr_db is 11.99 dB (fast) and 11.97 dB (slow) and lag_err_pct 1.17 %
+and 0.58 %. In the fast range psr_db is 11.83 to 12.00 dB at the other four corners and lag_err_pct at most 2.10 %
+(ss_cold and ff_hot). The slow range was run at tt only.
+
 The row is met at tt and fs_cold and missed at ss_cold, ff_hot and sf_hot.
