@@ -401,6 +401,55 @@ crossing and reports a loop whose phase reaches 180 degrees above unity gain as 
 whose gain stays below one at every frequency (the conveyor's in the slow range, peak 0.46 at tt) cannot
 reach -1; it is reported as 180 degrees, with its peak gain printed beside it.
 
+Supply ripple
+~~~~~~~~~~~~~
+
+The ripple testbench read -29.3 dB (fast) and -27.8 dB (slow) at ss_cold, -38.3 dB at sf_hot (fast) and
+-30.4 dB at fs_cold (slow), against -40 dB (ripple testbench, schematic of commit 8d8b84c, whose circuits are
+those of commit 829d447). None of the four comes from the cells, the dump or the bias block. The runs in the
+table are copies of that testbench with one change each, made for this study and not kept.
+
+=====================================================================  ============  ============  ============
+change to the copy                                                     ss_cold fast  ss_cold slow  fs_cold slow
+=====================================================================  ============  ============  ============
+none                                                                   -29.3 dB      -27.8 dB      -30.4 dB
+both Rf networks on a clean 1.08 V                                     -51.7 dB
+no ripple                                                                            -27.8 dB
+conveyor's vpc held at its running value                                             -28.1 dB
+conveyor's vnf and vnk held at their running value of 0.260 V                        -40.7 dB
+bias block and current-to-voltage stage held in range from t = 0                     -55.5 dB      -47.9 dB
+=====================================================================  ============  ============  ============
+
+In the fast range the error sits on the peak chips and follows the sign of the ripple. At ss_cold the peak is
+3.44 % high at the trough and 1.66 and 1.93 % low near the crests, and the -4a sidelobes move by a quarter of
+that, so the gain follows vdda. The range switch XMN1 of dowtap_rf has its gate on vdda through the inverter
+XMP2, XMN2, and its on-resistance is part of the fast-range Rf. The network alone reads 3,581, 3,468 and
+3,398 Ohm at 1.05, 1.08 and 1.11 V at ss_cold, and 3,237, 3,187 and 3,150 Ohm at sf_hot, where the peak moves
+by 1.21 % at the trough. With the two networks on a clean supply the figure at ss_cold is -51.7 dB, although
+the amplifier, the cmi, the bias block, the conveyor and the array still see the ripple. The remedy belongs to
+the switch's gate drive in the current-to-voltage stage.
+
+In the slow range the ripple is not the cause. A fit of the window to a 1 MHz sine plus a pattern that repeats
+every code period gives a ripple term of -56.9 dB of the peak at ss_cold and -55.1 dB at fs_cold. The rest is
+the clean period itself, whose first chip sits 4.07 % of the peak above the same chip of the later periods,
+and the run without ripple reads the same -27.8 dB. The testbench takes its operating point while the
+sequencer's outputs are still low, so the analog blocks start in the fast range (iin at 0.23 V, vbp at
+0.44 V) and change range when the reset reaches the line, 3.5 chips before the first write. The product
+clears for 1,024 clocks there, the testbench for 8. The conveyor then needs about 1 us. Its replica gates vnf
+and vnk fall from 0.315 V to 0.260 V and part on the way by up to 23 mV, because their diodes share one drain
+node through equal cascodes, so only the cascodes' output conductance holds their split. At the end of each
+write in the first code period the conveyor's output is 0.32 FS off at chip 0 and loses about a fifth of that
+each chip, and the clean period reads those cells. Holding the analog range from t = 0 removes the pattern.
+The same start precedes every slow-range testbench of the channel.
+
+The cells and the bias block keep the supply sensitivity of the F4 testbench through the trough. In a
+transient of the conveyor and one writing cell on the bias block at ss_cold, with 30 mV at 1 MHz on vdda and a
+held copy that reads the written gate on a clean supply, the written current at 2 FS moves by 47 nA (fast) and
+17 nA (slow), and the held copy by 30 nA and 8 nA, against budgets of 0.43 uA and 55 nA. J keeps its margin of
+58 mV (fast) and 10 mV (slow) through the trough, because its cascode line is referred to vdda. The conveyor's
+output cascode XMPKC sits at -16 mV at 2 FS in the fast range and -36 mV at the trough, and the written
+current still moves by only the 47 nA above.
+
 Drawn array
 ~~~~~~~~~~~
 
