@@ -187,9 +187,21 @@ C {lab_pin.sym} 2420 1130 0 1 {name=l918 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 2420 1100 0 1 {name=l919 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2380 1100 0 0 {name=l920 sig_type=std_logic lab=vpc}
 T {long diode, cascode gate near 1 V below vdda, MPKS keeps 0.5 V} 2490 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1100 0 0 {name=MNBC l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1100 0 0 {name=MNBC l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1070 0 1 {name=l921 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 3020 1130 0 1 {name=l922 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3020 1100 0 1 {name=l923 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 2980 1100 0 0 {name=l924 sig_type=std_logic lab=vcb}
-T {about 2.5 uA into the cascode diode, from vcb so vpc needs none of the currents it cascodes} 3090 1060 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 1100 0 0 {name=l924 sig_type=std_logic lab=vbd}
+T {2.5 uA into the cascode diode, half of MNBD} 3090 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MPBN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l925 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 1350 0 1 {name=l926 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 20 1320 0 1 {name=l927 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 1320 0 0 {name=l928 sig_type=std_logic lab=ibconv}
+T {5 uA for MNBD} 90 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MNBD l=4u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1290 0 1 {name=l929 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 620 1350 0 1 {name=l930 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 620 1320 0 1 {name=l931 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 580 1320 0 0 {name=l932 sig_type=std_logic lab=vbd}
+T {own diode for MNBC, so vpc needs none of the currents it cascodes} 690 1280 0 0 0.2 0.2 {}
