@@ -264,12 +264,25 @@ and a step to 2 FS is still 1.1 to 1.5 % of the step from its final value at 18.
 schematic) reads a
 peak of 1.030 of 16 a and a lag error of 3.05 % without mismatch.
 
-With the third cut, the start-up testbench at ss_cold with the 100 us supply ramp stops with a time step too
-small at iin at 84.4 us, with vdda at 0.91 V. Until then the regulating amplifier's output n1 sits at vssa and
-iin rides at 0.76 V with the loop out of regulation; as the supply rises, iin falls from 0.76 to 0.62 V within
-about 0.2 us and the solver cannot follow the last step. The first cut passed the same run, and the 1 us ramps
-and the other corners pass with the third cut. Whether the loop snaps into regulation through a fast event of
-its own or only stiffly has not been found yet; the row stays pending.
+With the third cut, the start-up testbench at ss_cold with the 100 us supply ramp stopped with a time step too
+small at iin at 84.4 us, with vdda at 0.91 V. The cascode gate vpc was set by MNBC, a mirror of the keep-on
+diode vnk, while vnk and vnf were fed through the cascodes on vpc, so the three lines had a state with no
+current. Up to 80 us vpc stayed within 0.27 V of vdda, vnk under 0.07 V and the sinks at iin off, so iin rode
+at 0.76 V with n1 at vssa. Once subthreshold current had grown with the supply the loop regenerated: vnk rose
+to 0.28 V within 0.4 us and iin fell faster than the solver followed (copy of the start-up run of commit
+8d8b84c with the conveyor's nodes saved). MNBC now mirrors a diode of its own, MNBD, fed from ibconv, and vpc
+stays within 10 mV of its former value at the five corners. The conveyor follows the bias block into
+regulation as vdda passes about 0.5 V. The loop margins, the gain and the correlation are unchanged within
+0.05 deg, five digits and 0.05 points of lag error, and the 2 FS step at ss_cold leaves 1.57 % at 18.75 ns
+against 1.52 % (doc/attempts/startup-2.rst). MNBC on vcb also started, but the step on the bus reached vpc
+through MPKC's gate-drain capacitance and MNBC carried it into vcb and vref, which left 2.58 % at ss_cold
+(doc/attempts/startup-1.rst).
+
+The same run then stops at 120.12 us, 0.12 us after the range returns to fast. The testbench's light is
+10 uA in both ranges, which is 4 FS in the slow range, and the sinks at iin carry 3 FS, so through the slow
+range iin rises to 0.48 to 0.79 V over the corners with n1 at vssa. At the return to the fast range iin falls
+by 0.46 V in about 60 ns. With the light at 7 uA in a copy of the testbench, the run finishes with ready_us 0
+and the loop in regulation throughout, while the conveyor of commit 8d8b84c still stops at 84.4 us.
 
 Current-to-voltage stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
