@@ -272,9 +272,9 @@ at 0.76 V with n1 at vssa. Once subthreshold current had grown with the supply t
 to 0.28 V within 0.4 us and iin fell faster than the solver followed (copy of the start-up run of commit
 8d8b84c with the conveyor's nodes saved). MNBC now mirrors a diode of its own, MNBD, fed from ibconv, and vpc
 stays within 10 mV of its former value at the five corners. The conveyor follows the bias block into
-regulation as vdda passes about 0.5 V. The loop margins, the gain and the correlation are unchanged within
-0.05 deg, five digits and 0.05 points of lag error, and the 2 FS step at ss_cold leaves 1.57 % at 18.75 ns
-against 1.52 % (doc/attempts/startup-2.rst). MNBC on vcb also started, but the step on the bus reached vpc
+regulation as vdda passes about 0.5 V. The loop margins move by less than 0.1 deg, the gain is unchanged to five digits, the
+lag error rises by at most 0.05 points (tt and ss_cold, both ranges), and the 2 FS step at ss_cold leaves
+1.57 % at 18.75 ns against 1.52 % (doc/attempts/startup-2.rst). MNBC on vcb also started, but the step on the bus reached vpc
 through MPKC's gate-drain capacitance and MNBC carried it into vcb and vref, which left 2.58 % at ss_cold
 (doc/attempts/startup-1.rst).
 
