@@ -5,7 +5,9 @@ bias start-up from a supply ramp, then a range change each way with the logic ho
 .include benches/logic_load.sp
 
 .param tramp=1u
-.param fs=10u
+* light at the slow range's full scale, a quarter of it in the fast range, so the conveyor stays within its
+* sinks through both range changes
+.param light=2.5u
 .param supply_start=0 supply_ramp={tramp}
 .param ripple=0 ripple_start=0
 .param t_slow={tramp+10u}
@@ -71,7 +73,7 @@ vctl_n13 ln13 0 0
 vctl_n14 ln14 0 0
 vctl_n15 ln15 0 0
 * the light comes on once the supplies are up, as the emitter is held off until then
-ipd kpd iin pwl(0 0 {tramp} 0 {tramp+100n} {fs})
+ipd kpd iin pwl(0 0 {tramp} 0 {tramp+100n} {light})
 
 .include benches/channel_body.sp
 

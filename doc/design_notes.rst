@@ -282,7 +282,10 @@ The same run then stops at 120.12 us, 0.12 us after the range returns to fast. T
 10 uA in both ranges, which is 4 FS in the slow range, and the sinks at iin carry 3 FS, so through the slow
 range iin rises to 0.48 to 0.79 V over the corners with n1 at vssa. At the return to the fast range iin falls
 by 0.46 V in about 60 ns. With the light at 7 uA in a copy of the testbench, the run finishes with ready_us 0
-and the loop in regulation throughout, while the conveyor of commit 8d8b84c still stops at 84.4 us.
+and the loop in regulation throughout, while the conveyor of commit 8d8b84c still stops at 84.4 us. The
+start-up testbench now lights the photodiode with 2.5 uA, the slow range's full scale and a quarter of the
+fast range's, and the run at ss_cold with the 100 us ramp reads ready_us 0 (schematic with the extracted
+array, ``signoff sim`` of the working tree after commit 14afaad).
 
 Current-to-voltage stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,8 +442,9 @@ that, so the gain follows vdda. The range switch XMN1 of dowtap_rf has its gate 
 XMP2, XMN2, and its on-resistance is part of the fast-range Rf. The network alone reads 3,581, 3,468 and
 3,398 Ohm at 1.05, 1.08 and 1.11 V at ss_cold, and 3,237, 3,187 and 3,150 Ohm at sf_hot, where the peak moves
 by 1.21 % at the trough. With the two networks on a clean supply the figure at ss_cold is -51.7 dB, although
-the amplifier, the cmi, the bias block, the conveyor and the array still see the ripple. The remedy belongs to
-the switch's gate drive in the current-to-voltage stage.
+the amplifier, the cmi, the bias block, the conveyor and the array still see the ripple. The switch is now
+80 um wide in place of 20 um, so its resistance is about a quarter as large and so is its share of Rf, and R1
+is 22.6 um long in place of 22 um to keep 3 kOhm at tt.
 
 In the slow range the ripple is not the cause. A fit of the window to a 1 MHz sine plus a pattern that repeats
 every code period gives a ripple term of -56.9 dB of the peak at ss_cold and -55.1 dB at fs_cold. The rest is
@@ -453,7 +457,9 @@ and vnk fall from 0.315 V to 0.260 V and part on the way by up to 23 mV, because
 node through equal cascodes, so only the cascodes' output conductance holds their split. At the end of each
 write in the first code period the conveyor's output is 0.32 FS off at chip 0 and loses about a fifth of that
 each chip, and the clean period reads those cells. Holding the analog range from t = 0 removes the pattern.
-The same start precedes every slow-range testbench of the channel.
+The same start preceded every slow-range testbench of the channel. The correlation, ripple and skew
+testbenches now hold the range line in the run's range from the operating point on, and only the power-up
+review takes it from the logic.
 
 The cells and the bias block keep the supply sensitivity of the F4 testbench through the trough. In a
 transient of the conveyor and one writing cell on the bias block at ss_cold, with 30 mV at 1 MHz on vdda and a
@@ -480,6 +486,26 @@ p-well between the vdda and vddd wells (NBL.c).
 With the extracted array the channel reaches no operating point, while the array alone does; 1 TOhm from
 every node to ground (``rshunt``) gives it one. The correlation testbench in the slow range at ss_cold also
 failed its operating point with the schematic (gmin and source stepping and the transient fallback), so
-every configuration carries the shunt, which adds 1 pA at 1 V to a node. The correlation at tt then reads psr 9.53 dB and a peak gain
-of 0.935, against 11.99 dB and 0.972 with the schematic. The channel's testbenches therefore keep the
-array's schematic, and the drawn array is judged in its own configuration.
+every configuration carries the shunt, which adds 1 pA at 1 V to a node. The correlation at tt then read psr 9.53 dB and a peak gain
+of 0.935, against 11.99 dB and 0.972 with the schematic.
+
+Two faults of the first drawing caused that loss, and the held error of 19.3 % at tt on the extracted array.
+Both were found by editing copies of the extracted netlist, made for this study and not kept.
+
+- The global tracks of channel B lay at the minimum pitch in the order vddd, bus, sump, sumn, so the bus
+  coupled 164 fF to vddd and 162 fF to sump, and sump and sumn carried 371 and 285 fF. With those couplings
+  moved to vssa in a copy, the array's hold testbench at tt read 9.97 % in place of 19.3 %.
+- Local tracks mixed the cell's control nets with its quiet nets: the memory device's drain m lay beside wr
+  (8.0 fF) and bc (5.9 fF), the cascode gate rc beside clr and wrb (8.8 and 7.0 fF), and the memory gate g
+  took 0.62 fF from n through the risers. A memory gate of about 0.2 pF moves by 3.8 mV when n rises, about
+  10 % of FS at the memory device's gm, and only the cells steered to sumn see it. With every coupling from a
+  control net removed, the correlation at tt read a peak of 0.988, with only those couplings 0.907, and with
+  those of the supplies or of clr and dump alone 0.986 and 0.984.
+
+The drawing now keeps the bus and both summing nodes between vssa shields three tracks away (about 147 fF on
+each line, most of it to vssa, and sump and sumn alike), keeps the switching and quiet nets of each channel two
+empty tracks apart, puts the NMOS devices with quiet gates at the right end of the row, places the quiet nets'
+risers left of the switching ones, and gives the quiet nets of channel B the tracks nearest the NMOS row, so
+that the stubs of q and g from one switch run side by side only a short way. The memory gate now couples
+0.05 fF to n, 0.06 fF to wr and 1.5 fF to q (extraction of commit 0f05a21). The channel's testbenches use the
+extracted array (``make extract``).

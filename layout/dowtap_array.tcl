@@ -141,18 +141,24 @@ proc locals {devices globals channel} {
     return [list [lsort -command quiet_rank $quiet] $loud]
 }
 
-# Switching and quiet nets keep two empty ("spare") tracks apart, and the NMOS devices with quiet gates sit
+# Switching and quiet nets keep two empty ("spare") tracks apart, in channel A with a vssa shield between
+# them, because there the switching tracks run on to their risers under the quiet devices. The NMOS devices
+# with quiet gates sit
 # at the right end of the row, so no control line's stub crosses a memory gate's track or the cascode loop's.
 # In channel B the quiet nets take the tracks nearest the NMOS row, below the globals, padded to the same
 # count in every slice, so the stubs from q and the memory gate that leave one switch run side by side only a
 # short way.
 proc ordered {devices globals} {
-    global quiet_slots
+    global quiet_slots loud_slots
     set order [dict create]
     foreach channel {A B C} {
         set list [dict get $globals $channel]
         lassign [locals $devices $globals $channel] quiet loud
-        if {$channel eq "B"} {
+        if {$channel eq "A"} {
+            while {[llength $loud] < $loud_slots} { lappend loud spare }
+            set list [lsearch -all -inline -not $list shield0]
+            dict set order $channel [concat $list $loud spare shield0 spare $quiet]
+        } elseif {$channel eq "B"} {
             while {[llength $quiet] < $quiet_slots} { lappend quiet spare }
             dict set order $channel [concat $quiet $list spare spare $loud]
         } elseif {[llength $quiet] == 0 || [llength $loud] == 0} {
@@ -334,11 +340,11 @@ proc slice {prefix x0 devices caps frame order ports} {
 # other row-long line, sump and sumn see the same neighbours in every slice, and the wide spacing keeps
 # their capacitance low
 set globals {
-    A {clr}
+    A {clr shield0}
     B {vddd vssd vdda vssa spare spare bus spare spare shield1 spare spare sump spare spare shield2 spare spare sumn spare spare shield3}
     C {vbp ibcas spare spare clr}
 }
-set shields {shield1 shield2 shield3}
+set shields {A shield0 B shield1 B shield2 B shield3}
 set cell {
     {mj pmos 8 1 {G vbp D a S vdda B vdda}}
     {mjc pmos 16 0.5 {G ibcas D q S a B vdda}}
@@ -396,8 +402,10 @@ proc renamed {devices k} {
 # the row: dummy, sixteen slices, the dump, dummy
 load dowtap_array
 set quiet_slots 0
+set loud_slots 0
 foreach devices [list $cell $dump $dummy] {
     set quiet_slots [expr {max($quiet_slots, [llength [lindex [locals $devices $globals B] 0]])}]
+    set loud_slots [expr {max($loud_slots, [llength [lindex [locals $devices $globals A] 1]])}]
 }
 set frame [frame [list $cell $dump $dummy] $globals]
 set order [ordered $cell $globals]
@@ -432,11 +440,11 @@ dict for {channel nets} $globals {
 }
 
 # shields joined to the vssa track past both ends of the row
-set low [track_y $frame $order B vssa]
+set low [track_y $frame $order A shield0]
 set high [track_y $frame $order B [lindex $shields end]]
 foreach column [list -1.3 [expr {$x + 0.8}]] {
-    foreach net [concat vssa $shields] {
-        set y [track_y $frame $order B $net]
+    foreach {channel net} [concat B vssa $shields] {
+        set y [track_y $frame $order $channel $net]
         rect metal2 [expr {min($column - 0.3, -0.5)}] [expr {$y - 0.13}] [expr {max($column + 0.3, $x)}] [expr {$y + 0.13}]
         via 2 $column $y
     }
