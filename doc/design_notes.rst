@@ -506,6 +506,10 @@ The drawing now keeps the bus and both summing nodes between vssa shields three 
 each line, most of it to vssa, and sump and sumn alike), keeps the switching and quiet nets of each channel two
 empty tracks apart, puts the NMOS devices with quiet gates at the right end of the row, places the quiet nets'
 risers left of the switching ones, and gives the quiet nets of channel B the tracks nearest the NMOS row, so
-that the stubs of q and g from one switch run side by side only a short way. The memory gate now couples
-0.05 fF to n, 0.06 fF to wr and 1.5 fF to q (extraction of commit 0f05a21). The channel's testbenches use the
+that the stubs of q and g from one switch run side by side only a short way. In channel A the switching
+tracks run on under the quiet devices to their risers, and wrb there took 1.28 fF from the memory gate
+against 0.06 fF for wr, so the gate rose by about 7 mV at every sample and the cells held 22 % of FS above
+their writes (hold testbench at tt, extraction of commit 0f05a21). A vssa shield now lies between the
+switching and quiet tracks of channel A, and the memory gate couples 0.06 fF to wrb, 0.06 fF to wr, 0.05 and
+0.04 fF to n and p, and 1.5 fF to q (extraction of commit 6347a91). The channel's testbenches use the
 extracted array (``make extract``).
