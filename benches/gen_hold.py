@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 
-from hold import CELLS, HOLD_CHIPS, START_CHIPS, chips, schedule  # noqa: E402
+from hold import CELLS, CLEAR_CHIPS, HOLD_CHIPS, START_CHIPS, chips, schedule  # noqa: E402
 
 EDGE = "2n"
 
@@ -38,7 +38,7 @@ def sides(writes, read_cell, cell, halves):
     side = []
     for half in range(halves):
         chip, rest = divmod(half, 8)
-        if chip < START_CHIPS or (chip in writes and writes[chip][0] == cell and rest < 5):
+        if chip < CLEAR_CHIPS or (chip in writes and writes[chip][0] == cell and rest < 5):
             side.append(None)
         elif read_cell.get(chip) == cell and 2 <= rest < 5:
             side.append(other)
@@ -71,7 +71,7 @@ def main(path, count, hold=HOLD_CHIPS):
         lines.append(f"vctl_{name} l{name} 0 pwl({waveform(values, 'tclk/2', '0.2n')})")
 
     writing = [h // 8 >= START_CHIPS and h // 8 in writes and h % 8 < 4 for h in range(halves)]
-    logic("clr", [h // 8 < START_CHIPS for h in range(halves)])
+    logic("clr", [h // 8 < CLEAR_CHIPS for h in range(halves)])
     logic("dump", [not w for w in writing])
     for cell in range(CELLS):
         logic(f"wr{cell}", [w and writes[h // 8][0] == cell for h, w in enumerate(writing)])

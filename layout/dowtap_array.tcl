@@ -338,13 +338,13 @@ proc slice {prefix x0 devices caps frame order ports} {
 # the slices, as in the cell, steer, dump and dummy schematics: name, kind, W, L (um), terminals
 # the bus and both summing nodes each run between two vssa shields three tracks away, so they couple to no
 # other row-long line, sump and sumn see the same neighbours in every slice, and the wide spacing keeps
-# their capacitance low
+# their capacitance low; the digital supplies lie between vdda and a shield, away from the quiet tracks
 set globals {
     A {clr shield0}
-    B {vddd vssd vdda vssa spare spare bus spare spare shield1 spare spare sump spare spare shield2 spare spare sumn spare spare shield3}
+    B {vssa vdda spare spare vddd vssd spare spare shield4 spare spare bus spare spare shield1 spare spare sump spare spare shield2 spare spare sumn spare spare shield3}
     C {vbp ibcas spare spare clr}
 }
-set shields {A shield0 B shield1 B shield2 B shield3}
+set shields {A shield0 B shield4 B shield1 B shield2 B shield3}
 set cell {
     {mj pmos 8 1 {G vbp D a S vdda B vdda}}
     {mjc pmos 16 0.5 {G ibcas D q S a B vdda}}

@@ -5,7 +5,10 @@ import numpy as np
 from correlation import MeasureError, cpu_seconds, read_values, read_wrdata, run_post, sample
 
 CELLS = 16
-START_CHIPS = 2
+CLEAR_CHIPS = 2
+# the cells are steered for a chip after the clear before the first write, because the clear's release
+# moves every cell at once, and the sequencer's first write after a clear reaches no valid output
+START_CHIPS = 3
 HOLD_CHIPS = 16
 REFUSE_FS = 0.1
 
