@@ -19,54 +19,54 @@ Times of the testbenches
    * - dowtap
      - corr (five corners in both ranges, 16 mismatch runs, 60 Mchip/s)
      - 31
-     - 252 to 379
-     - 157.8
+     - 267 to 602
+     - 220.7
    * - dowtap
      - hold (five corners)
      - 5
-     - 346 to 424
-     - 32.6
+     - 448 to 498
+     - 39.0
    * - dowtap
      - ripple (five corners in both ranges)
      - 10
-     - 420 to 557
-     - 80.3
+     - 482 to 742
+     - 102.2
    * - dowtap
      - stab (five corners in both ranges)
      - 10
-     - 15 to 33
-     - 3.9
+     - 17 to 38
+     - 4.5
    * - dowtap
      - start (five corners, two ramps)
      - 10
-     - 18 to 45
-     - 5.4
+     - 22 to 47
+     - 5.9
    * - dowtap_array
-     - hold on the extracted array (five corners)
+     - hold on the extracted array, staircase (five corners)
      - 5
-     - 360 to 403
-     - 31.8
+     - 246 to 269
+     - 21.4
    * - all
      -
      - 71
      -
-     - 311.8
+     - 393.8
 
-The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``.ci/run`` on a clean clone of
-commit 733dc04 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
-and both planted faults were caught. The run took 2,937 s of wall time: the channel's specification 2,186 s,
-its fault 294 s, and the drawn array's configuration about 8 minutes (DRC 12 s, LVS 7 s, extraction 7 s,
-specification 415 s, layout fault 22 s). The fault runs add about 5 core-minutes to the table.
+The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``signoff run`` of both
+configurations in the working tree of commit 0553c31 on the 8-core development machine. That machine carried
+other simulations at the same time (up to eleven processes on eight cores), which raises the CPU seconds of a
+run: the correlation run at tt in the fast range took 370 s there against 289 s for the same deck run alone
+(doc/attempts/ci_time-1.rst). The planted faults add about 5 core-minutes. The whole sign-off misses the aim
+of 200 core-minutes and is listed in signoff/pending with its three attempts.
 
-The stability runs fell from 26 to 4 core-minutes once the held gates were tied through 10 MOhm in place of
-1 GOhm, because the operating point no longer needs the transient fallback there, and the hold runs from 57 to
-33 core-minutes with the new conveyor and the read. The whole sign-off still misses the aim of 200
-core-minutes, about 160 minutes on 2 cores, and is listed in signoff/pending.
+Since the last landing the channel's testbenches simulate the extracted array (its cost against the
+schematic was not measured on an idle machine), and the hold testbench of the channel writes the staircase and one
+pass of steps (52 chips) in place of two passes (68 chips), while the drawn array's own hold testbench writes
+the staircase alone (35 chips).
 
-The previous landing's run, ``.ci/run`` on a clean clone of commit 1e2ccb3, took 4,840 s on 8 cores and 524.3
-core-minutes: correlation 269.5, channel hold 57.0, ripple 108.4, stability 26.1, start-up 7.2 and the drawn
-array's hold 56.1. A correlation run costs 250 to 380 s of CPU. Nine tenths of it is device evaluation, and
-the clock's edges set most of its time points (below).
+The previous landing's run, ``.ci/run`` on a clean clone of commit 733dc04, took 2,937 s on 8 cores and 311.8
+core-minutes: correlation 157.8, channel hold 32.6, ripple 80.3, stability 3.9, start-up 5.4 and the drawn
+array's hold 31.8, all on the array's schematic with estimated wire loads.
 
 Where a correlation run spends its time
 ---------------------------------------

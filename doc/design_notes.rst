@@ -513,3 +513,27 @@ their writes (hold testbench at tt, extraction of commit 0f05a21). A vssa shield
 switching and quiet tracks of channel A, and the memory gate couples 0.06 fF to wrb, 0.06 fF to wr, 0.05 and
 0.04 fF to n and p, and 1.5 fF to q (extraction of commit 6347a91). The channel's testbenches use the
 extracted array (``make extract``).
+
+With this drawing the correlation at ss_cold in the fast range reads a peak of 1.194 of 16 a and a lag error
+of 19.5 %, while the other corners read 0.965 to 0.984 (sign-off run of commit 0553c31). Every output and the
+array's own port currents are 1.19 times their ideal, and the summing nodes carry 22 uA of common-mode current
+each against 10.5 uA with the first channel. Copies of that run, made for this study and not kept, read:
+
+================================================================  ==========  ==========
+array in the copy                                                 peak gain   lag error
+================================================================  ==========  ==========
+extracted, as signed off                                          1.194       19.5 %
+schematic without wire loads                                      0.996       0.58 %
+extracted, no coupling to a control line, clr, dump, vddd, vssd   0.994       1.36 %
+extracted, only the capacitance to the four supplies              1.043       4.32 %
+extracted, logic devices spaced off the bus, g alone between
+supplies, an empty riser column before the control lines          1.191       19.2 %
+================================================================  ==========  ==========
+
+So the couplings to the logic's nets and supplies cause it, and only at ss_cold, where the bias currents are
+smallest. At 60 Mchip/s the peak reads 1.06 to 1.40 at every corner in the same run, so the excess grows as the
+chip shortens. The path has not been found, and the row it inflates (dr_fast) is not judged as missed.
+
+The planted circuit fault crossed the gates of the steer schematic. Once the channel simulated the extracted
+array, the steer schematic was no longer in any testbench and the sign-off reported the fault as not caught
+(sign-off run of commit 0553c31). The fault now swaps the p and n lines at the core's instance of the array.

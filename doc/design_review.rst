@@ -104,9 +104,11 @@ Findings of the first review
    * - F7
      - The held-error definition hid write settling behind a gentle staircase and had a sign slip.
      - medium
-     - The writes alternate in sign and h_k is signed so that a perfect cell gives h_k = w_k.
+     - The writes alternate in sign and h_k is signed so that a perfect cell gives h_k = w_k. After the
+       staircase every cell steps by 1.8 FS from the opposite extreme, even cells down and odd cells up, and
+       the first write comes a chip after the clear's release, which moves every cell at once.
      - Unit tests of the measurement (``make unit``): h = w gives 0 %, h = -w at 0.9 FS gives 180 %, a garbled
-       input fails. All pass.
+       input fails, two passes step every cell once, down and up in turn. All pass.
    * - F8
      - The logic switching beside the filter was not represented, and its power was counted nowhere.
      - medium
@@ -139,7 +141,10 @@ Findings of the first review
      - Each testbench simulates the fewest chips its figure needs, uses the coarsest step its measures allow,
        and the time of each testbench and of the whole run is recorded.
      - doc/ci_time.rst: the whole sign-off of commit 733dc04 took 312 core-minutes and 2,937 s on 8 cores,
-       against the aim of 200 core-minutes. Listed in signoff/pending.
+       against the aim of 200 core-minutes; the sign-off run of commit 0553c31, with the extracted array in
+       every testbench, on a loaded machine, 394 core-minutes. Three attempts (looser tolerances, a clock
+       without breakpoints, fewer points at the edges) are recorded in doc/attempts. Listed in
+       signoff/pending.
 
 Cases of the second review
 --------------------------
@@ -238,7 +243,10 @@ Review of the first channel
        notes).
      - ``stab`` at five corners in both ranges: conveyor loop 69 to 75 deg (fast) and 59 to 90 deg (slow).
        ``corr`` at tt without mismatch: peak 0.986 and 0.987 of 16 a, lag error 1.42 and 1.29 % (fast,
-       slow).
+       slow). The cascode-gate sink now has its own diode from ibconv, because its loop through the feeds it
+       cascoded had a state with no current, which snapped into regulation late in the 100 us ramp at
+       ss_cold (doc/attempts/startup-1.rst and startup-2.rst); the conveyor loop keeps 69.5 to 75.5 deg (fast)
+       and 59.3 to 90.4 deg (slow) at commit a8ba276 of that work.
    * - W6
      - Written at the bus voltage and read at vsum, a cell's output conductance leaves a level-dependent
        error.
@@ -255,7 +263,10 @@ Review of the first channel
        elsewhere; both without a value at ss_cold in the fast range. With the replica load that cancels the
        tail's conductance (design notes) and the third conveyor, ``stab`` at the five corners in both ranges
        at commit 829d447 gives pm_amp 58.1 (fs_cold, fast) to 63.9 deg, pm_amp_cm 62.1 (ss_cold, fast) to
-       73.8 deg and pm_loops 59.3 (tt, slow) to 76.5 deg.
+       73.8 deg and pm_loops 59.3 (tt, slow) to 76.5 deg. The output stage at 90 uA with 0.24 pF Miller
+       capacitors, which holds the summing nodes during a read (doc/attempts/held_error-1.rst), keeps pm_amp
+       59.6 to 75.3 deg and pm_amp_cm 61.7 to 74.1 deg on the schematic; the sign-off's figures with the
+       extracted array are in the README.
    * - W8
      - The order at the end of W rested on N to P strength ratios.
      - high
@@ -332,13 +343,17 @@ Review of the first channel
      - medium
      - Rerun on the new channel.
      - The sign-off: -58.5 to -44 dB at tt, ff_hot and sf_hot (slow) and fs_cold (fast); -28.0 and -27.7 dB at
-       ss_cold and -32.0 dB at fs_cold (slow); no operating point at sf_hot in the fast range
-       (signoff/pending).
+       ss_cold and -32.0 dB at fs_cold (slow); no operating point at sf_hot in the fast range. The fast
+       range's miss came from the range switch of dowtap_rf, whose resistance follows vdda, and the slow
+       range's from the testbench's start in the fast range (design notes, supply ripple). With the switch
+       four times wider and the range line held (doc/attempts/ripple-1.rst), the sign-off run of commit
+       0553c31 reads -56.1 to -43.2 dB at every corner in both ranges, on the extracted array.
    * - C1
      - 955 core-minutes, past CI's 120 minutes.
      - high
      - xtrtol 20 on the correlation and ripple testbenches, half the transistors, slow runs started in range.
-     - doc/ci_time.rst: 364 core-minutes for the channel's sign-off (49 minutes on 8 cores), against 955.
+     - doc/ci_time.rst: 364 core-minutes for the channel's sign-off (49 minutes on 8 cores), against 955, and
+       312 for the whole sign-off of commit 733dc04. Still above 200 (F10).
    * - C2
      - 814 of 1,181 transistors were logic-level interlocks and buffers.
      - medium
@@ -348,8 +363,13 @@ Review of the first channel
      - The slow range spent 17.75 of 65.75 chips in its lead-in.
      - medium
      - The co-simulated sequencer leaves reset in the run's range (a bench build with RESET_RANGE), so both
-       ranges start 14 ticks before the first write.
-     - Correlation at tt in the slow range: 444 s of CPU.
+       ranges start 14 ticks before the first write. The logic's outputs are low at the operating point, so
+       the analog blocks still started in the fast range and the conveyor settled through the first code
+       period, which the slow ripple run took as its clean period (-27.8 dB with no ripple at all). The
+       correlation, ripple and skew testbenches now hold the range line in the run's range from the
+       operating point on; the power-up review takes it from the logic.
+     - Correlation at tt in the slow range: 444 s of CPU. With the range line held, the slow ripple run at
+       ss_cold reads -46.7 dB (doc/attempts/ripple-1.rst).
 
 Review of the amended plan
 --------------------------
@@ -442,4 +462,6 @@ Results against the rows they stand for:
        corners as well (signoff/pending); ss_passives_low, slow and cold at 1.08 V with low resistors, is
        the worst case found.
 
-The misses are listed in signoff/pending (crossed_corners) and stay open with the rows they stand for.
+The misses are listed in signoff/pending (crossed_corners) and stay open with the rows they stand for. These
+runs predate the amplifier, conveyor, range switch and drawn array of the latest landing and have not been
+repeated with them.

@@ -21,39 +21,45 @@ differential output because the code is balanced.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the channel's testbenches at commit 829d447 and, for the hold
-row, from `.ci/run` on a clean clone of commit 733dc04 (the same circuits and testbenches), on the schematic with
-estimated wire loads, at the five locked corners and in both ranges where the row has them. That run ended in
-SIGNOFF OPEN for both configurations. Every row not met is listed in `signoff/pending` with its figure. The
-drawn array's own figures follow the table.
+The figures below come from `signoff run signoff/dowtap.toml` and `signoff run signoff/dowtap_array.toml` in the
+working tree of commit 0553c31 (the circuits, layout and testbenches of this landing), at the five locked corners
+and in both ranges where the row has them. The leaf blocks are simulated from their schematics and the array
+from its extracted layout (capacitance only), in every testbench of the channel. Every row not met is listed in
+`signoff/pending` with its figure.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| function_typ, corr.psr_db | at least 10 dB at tt | 11.92 dB | tt, fast | | met |
-| function, corr.psr_db | at least 10 dB | 11.77 dB | ff_hot, fast | 11.77 to 12.03 dB | met at every corner |
-| dr_fast, corr.dr_db | at least 21 dB | 23.87 dB | ff_hot | 23.87 to 24.34 dB | met at every corner |
-| dr_slow, corr.dr_db | at least 21 dB | 23.84 dB | ff_hot | 23.84 to 24.02 dB | met at every corner |
-| held_error, hold.err_pct | at most 3 % | 10.0 % | ff_hot | 7.37 to 10.0 % | pending |
-| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 2.89 % | tt, slow, sample 4 | 0.78 to 2.89 % (slow), 0.93 to 2.44 % (fast) | met |
-| ripple, ripple.disturb_db | at most -40 dB | -27.8 dB | ss_cold, slow | -59.6 to -27.8 dB; also missed at sf_hot, fast (-38.3 dB) and fs_cold, slow (-30.4 dB) | pending |
-| pm_amp, stab.pm_amp_deg | at least 55 deg | 58.1 deg | fs_cold, fast | 58.1 to 63.9 deg | met at every corner |
-| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 62.1 deg | ss_cold, fast | 62.1 to 73.8 deg | met at every corner |
-| pm_loops, stab.pm_loops_deg | at least 45 deg | 59.3 deg | tt, slow | 59.3 to 76.5 deg | met at every corner |
-| startup, start.ready_us | at most 5 us | 1.03 us | sf_hot, 1 us ramp | 0 to 1.03 us; no value at ss_cold, 100 us ramp | pending |
-| power_fast, corr.power_mw | at most 1.5 mW | 1.35 mW | tt | | met |
-| power_slow, corr.power_mw | at most 0.5 mW | 0.404 mW | tt | | met |
+| function_typ, corr.psr_db | at least 10 dB at tt | 11.95 dB | tt, fast | | met |
+| function, corr.psr_db | at least 10 dB | 11.66 dB | ss_cold, fast | 11.66 to 12.00 dB | met at every corner |
+| dr_fast, corr.dr_db | at least 21 dB | 23.77 dB | ff_hot | 23.77 to 25.63 dB | met at every corner |
+| dr_slow, corr.dr_db | at least 21 dB | 23.90 dB | ff_hot | 23.90 to 24.00 dB | met at every corner |
+| held_error, hold.err_pct | at most 3 % | 6.67 % | sf_hot | 3.15 to 6.67 %; refused at ss_cold | pending |
+| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 3.67 % | tt, slow, sample 4 | 0.51 to 3.67 %, four samples over 3 % | pending |
+| ripple, ripple.disturb_db | at most -40 dB | -43.2 dB | ss_cold, fast | -56.1 to -43.2 dB | met at every corner |
+| pm_amp, stab.pm_amp_deg | at least 55 deg | 65.8 deg | fs_cold, fast | 65.8 to 73.5 deg | met at every corner |
+| pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 64.0 deg | ss_cold, fast | 64.0 to 74.3 deg | met at every corner |
+| pm_loops, stab.pm_loops_deg | at least 45 deg | 59.9 deg | tt, slow | 59.9 to 80.7 deg | met at every corner |
+| startup, start.ready_us | at most 5 us | 1.02 us | sf_hot, 1 us ramp | 0 to 1.02 us | met at every corner, both ramps |
+| power_fast, corr.power_mw | at most 1.5 mW | 1.484 mW | tt | | met |
+| power_slow, corr.power_mw | at most 0.5 mW | 0.449 mW | tt | | met |
+| dr_60M (stretch), corr.dr_db | at least 21 dB | 24.61 dB | ff_hot | 24.61 to 26.98 dB | met, with a peak 1.06 to 1.40 of 16 a |
 
-The correlation peak is 0.972 to 1.030 of 16 a over the correlation runs at the corners (corr.peak_gain), so
-dr_db is raised by at most 0.26 dB by excess gain. dr_db is noiseless, because devices are silent in transient;
-the noise estimate from .noise comes with the model. The model, logic and flow rows are not built yet. The
-stretch row dr_60M is printed by the sign-off.
+The correlation peak is 0.965 to 0.990 of 16 a at four corners, but 1.194 at ss_cold in the fast range, where
+every output and the array's port currents run 19 % high and the lag error reads 19.5 %, and 1.06 to 1.40 at
+60 Mchip/s. The same runs with the array's schematic read 0.996 at ss_cold, so the excess comes from the
+drawn array's couplings to the logic's nets (design notes, drawn array). dr_db counts that excess as range, so
+the dr_fast figure at ss_cold (25.6 dB) overstates the channel there; the item stands in `signoff/pending`
+(extracted_gain). dr_db is noiseless, because devices are silent in transient, and the noise estimate from
+.noise comes with the model. The model, logic and flow rows are not built yet.
 
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
-end, 1,224 um by 87 um (0.107 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). It
-has no DRC error in the kit's KLayout deck and matches its schematic in LVS (`.ci/run` on a clean clone of
-commit 733dc04). Its held error on the extracted array is 16.7 % (sf_hot) to 26.1 % (ff_hot) of FS, 19.3 % at
-tt against 7.37 % on the schematic. With the extracted array in the whole channel the correlation at tt read
-9.53 dB over the sidelobes (commit 1e2ccb3), so the channel's testbenches keep the schematic.
+end, 1,226 um by 104 um (0.127 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). The bus
+and both summing nodes run the row's length between vssa shields, and each slice keeps its control nets apart
+from its memory gate, cascode loop and q. It has no DRC error in the kit's KLayout deck and matches its
+schematic in LVS. Its own hold testbench (the staircase, with the other blocks as schematics) reads 2.65 % of FS
+at tt, 3.02 % at fs_cold, 4.60 % at ff_hot and 5.01 % at sf_hot on the extracted array, and refuses the run at
+ss_cold, where a write reads 1.053 FS against 0.946 FS commanded (`signoff run signoff/dowtap_array.toml` in the
+same tree, SIGNOFF OPEN).
 
 ![correlation at tt](doc/corr_tt.png)
 
@@ -65,7 +71,7 @@ fill the array; the peaks fall at chips 15, 31 and 47. `make demo` draws the sam
 
 ![the left dummy and the first slices](doc/array_slices.png)
 
-The drawn array and its first slices (`make plots`, from the layout built at commit 7fc2ce2).
+The drawn array and its first slices (`make plots`, from the layout built at commit 357ce2b).
 
 ## Using it
 
@@ -81,6 +87,7 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 | `make sim BENCH=corr CORNER=tt` | one testbench at one corner, while designing |
 | `make netlists` | the leaf cells' SPICE, written by xschem into `build/netlist` |
 | `make layout` | the array drawn by Magic into `build/layout` (never committed) |
+| `make extract` | the drawn array extracted by `signoff extract` into `build/extracted`, which the channel's testbenches simulate |
 | `make plots` | the pictures of the drawn array in `doc/`, through KLayout's Python module (`PYTHON_EXE`) |
 | `make review` | the design review's runs outside the sign-off: idle state, supply, output offset over mismatch, bright chip, logic load, input edge, flipped code, slow and 32-chip holds, power-up and skew |
 | `make crossed` | each block's shortest testbench at the crossed corners, outside the sign-off |
