@@ -19,49 +19,48 @@ Times of the testbenches
    * - dowtap
      - corr (five corners in both ranges, 16 mismatch runs, 60 Mchip/s)
      - 31
-     - 267 to 602
-     - 220.7
+     - 303 to 533
+     - 208.3
    * - dowtap
      - hold (five corners)
      - 5
-     - 448 to 498
-     - 39.0
+     - 372 to 414
+     - 32.9
    * - dowtap
      - ripple (five corners in both ranges)
      - 10
-     - 482 to 742
-     - 102.2
+     - 514 to 735
+     - 101.3
    * - dowtap
      - stab (five corners in both ranges)
      - 10
-     - 17 to 38
-     - 4.5
+     - 23 to 54
+     - 6.1
    * - dowtap
      - start (five corners, two ramps)
      - 10
-     - 22 to 47
-     - 5.9
+     - 28 to 64
+     - 7.5
    * - dowtap_array
      - hold on the extracted array, staircase (five corners)
      - 5
-     - 246 to 269
-     - 21.4
+     - 227 to 244
+     - 19.7
    * - all
      -
      - 71
      -
-     - 393.8
+     - 375.7
 
-The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``signoff run`` of both
-configurations in the working tree of commit 0553c31 on the 8-core development machine. That machine carried
-other simulations at the same time (up to eleven processes on eight cores), which raises the CPU seconds of a
-run: the correlation run at tt in the fast range took 370 s there against 289 s for the same deck run alone
-(doc/attempts/ci_time-1.rst). The planted faults add about 5 core-minutes. The whole sign-off misses the aim
-of 200 core-minutes and is listed in signoff/pending with its three attempts.
+The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``.ci/run`` on a clean clone of
+commit e5f2172 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
+and both planted faults were caught; the run took 3,410 s of wall time. The planted faults add about 6
+core-minutes to the table. The whole sign-off misses the aim of 200 core-minutes and is listed in
+signoff/pending with its three attempts.
 
 Since the last landing the channel's testbenches simulate the extracted array (its cost against the
 schematic was not measured on an idle machine), and the hold testbench of the channel writes the staircase and one
-pass of steps (52 chips) in place of two passes (68 chips), while the drawn array's own hold testbench writes
+pass of steps (52 chips) in place of the staircase and two passes (68 chips), while the drawn array's own hold testbench writes
 the staircase alone (35 chips).
 
 The previous landing's run, ``.ci/run`` on a clean clone of commit 733dc04, took 2,937 s on 8 cores and 311.8

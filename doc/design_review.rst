@@ -141,8 +141,8 @@ Findings of the first review
      - Each testbench simulates the fewest chips its figure needs, uses the coarsest step its measures allow,
        and the time of each testbench and of the whole run is recorded.
      - doc/ci_time.rst: the whole sign-off of commit 733dc04 took 312 core-minutes and 2,937 s on 8 cores,
-       against the aim of 200 core-minutes; the sign-off run of commit 0553c31, with the extracted array in
-       every testbench, on a loaded machine, 394 core-minutes. Three attempts (looser tolerances, a clock
+       against the aim of 200 core-minutes; ``.ci/run`` on a clean clone of commit e5f2172, with the extracted
+       array in every testbench, 376 core-minutes and 3,410 s. Three attempts (looser tolerances, a clock
        without breakpoints, fewer points at the edges) are recorded in doc/attempts. Listed in
        signoff/pending.
 
