@@ -414,7 +414,8 @@ Crossed corners
 ---------------
 
 Each block's shortest testbench was run once, outside CI, at corners that cross the specification's ranges
-(``make crossed``, benches/crossed.toml, on the schematic at commit e4087bf). The locked corners are unchanged.
+(``make crossed``, benches/crossed.toml), first on the schematic at commit e4087bf and again with the circuits
+and extracted array of the latest landing. The locked corners are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +435,9 @@ Each block's shortest testbench was run once, outside CI, at corners that cross 
    * - ff_passives_high
      - ff, 1.32 V, 85 C, wcs
 
-Results against the rows they stand for:
+Results against the rows they stand for (``make crossed`` in the working tree of commit 5b35754, the circuits
+of the latest landing with the extracted array; the hold step was started by hand after the start-up step
+stopped make):
 
 .. list-table::
    :header-rows: 1
@@ -442,26 +445,26 @@ Results against the rows they stand for:
    * - testbench
      - result
    * - ``start`` (1 us ramp)
-     - Every bias current within 5 % by 0.17 to 1.36 us (row startup 5 us); range changes 0.22 to 0.39 us,
-       clear margin 4.6 to 6.0 us. Met at all six.
-   * - ``op`` (both ranges, the idle state after the clear, at commit bcf2b95)
-     - Summing-node common mode minus vsum -5.4 to +8.7 mV, beyond 5 mV at ss_hot_low and ss_passives_low
-       (fast) and ff_hot_low, ff_cold_high and ff_passives_high (slow); output common mode minus vsum -25.1
-       mV (ss_passives_low, fast) to +21.0 mV (ff_passives_high, slow); Rf current up to -6.8 uA
-       (ss_passives_low, fast); cmi currents 0.3 to 9.7 uA. As at the locked corners, the output common
-       mode is the amplifier's own error.
+     - Every bias current within 5 % by 0.17 to 1.36 us at five of the six (row startup 5 us); range changes
+       0.10 to 0.18 us, clear margin 4.6 to 6.0 us. At ss_passives_low the run stops with a time step too
+       small at iin at 1.145 us.
+   * - ``op`` (both ranges, the idle state after the clear)
+     - Summing-node common mode minus vsum -5.9 to -0.4 mV, beyond 5 mV at ss_hot_low, ff_hot_low and
+       ss_passives_low (fast); output common mode minus vsum -19.1 mV (ss_passives_low, fast) to +18.4 mV
+       (ff_passives_high, slow); Rf current up to 5.3 uA (ff_passives_high, fast); cmi currents -2.0 to
+       9.1 uA.
    * - ``stab`` (both ranges)
-     - At ss_cold_high in the fast range the operating point failed every method and the transient fallback
-       had not finished after 30 minutes. pm_amp_cm 0 deg (phase through 180 degrees above unity gain) at
-       ss_hot_low and ss_passives_low in the fast range, 50.0 deg at ss_passives_low slow; pm_amp 44.6 deg at
-       ss_passives_low fast; the cmi loop 41.1 deg at ff_cold_high slow and 40.0 deg at ff_passives_high
-       slow (row pm_loops 45). The other loops keep their rows.
+     - Every loop keeps its row at five of the six in both ranges (pm_amp 65.9 to 80.9 deg, pm_amp_cm 67.6
+       to 79.7 deg, the other loops 55.7 deg or more), and ss_cold_high in the fast range now reaches its
+       operating point. At ss_passives_low in the fast range the common-mode loop's phase passes 180 degrees
+       above unity gain (pm_amp_cm 0 deg, peak gain 111), and pm_amp reads 58.3 deg; the slow range there
+       keeps 61.6 deg and more.
    * - ``hold`` (fast range)
-     - 4.2 % (ss_cold_high, ff_passives_high), 6.1 % (ff_hot_low, ff_cold_high), 13.5 % (ss_hot_low) and
-       50.4 % (ss_passives_low, with 43.5 % on the steps), against 3 %. The held error misses at the locked
-       corners as well (signoff/pending); ss_passives_low, slow and cold at 1.08 V with low resistors, is
-       the worst case found.
+     - 2.55 % (ss_cold_high) and 2.83 % (ff_cold_high), met; 5.39 % (ff_hot_low) and 19.5 % (ss_passives_low,
+       offset +6.9 %, mid-scale current 11.9 uA); refused at ss_hot_low (a write reads 1.031 FS against
+       0.921 FS) and ff_passives_high (1.190 FS against 1.082 FS), the write excess that the locked ss_cold
+       shows as well.
 
-The misses are listed in signoff/pending (crossed_corners) and stay open with the rows they stand for. These
-runs predate the amplifier, conveyor, range switch and drawn array of the latest landing and have not been
-repeated with them.
+The misses are listed in signoff/pending (crossed_corners) and stay open with the rows they stand for. The
+earlier runs at commit e4087bf had found no operating point for the stability testbench at ss_cold_high, the
+cmi loop at 40 and 41 deg, and the held error up to 50.4 %.
