@@ -70,15 +70,11 @@ build/cosim/dowtap_seq_%.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.s
 	@mkdir -p build/cosim
 	iverilog -g2012 $(SEQ_PARAMS_$*) -o $@ $^
 
-stimulus: benches/hold_stimulus.sp benches/hold_stimulus_short.sp benches/review/hold_stimulus_long.sp
+stimulus: benches/hold_stimulus.sp benches/review/hold_stimulus_long.sp
 
-# the staircase and one pass of full-scale steps, down and up in turn; the drawn array's short one has the
-# staircase alone, because the channel's testbench steps the same extracted array
+# the staircase and one pass of full-scale steps, down and up in turn, for the channel and for the drawn array
 benches/hold_stimulus.sp: benches/gen_hold.py measure/hold.py
 	python3 benches/gen_hold.py $@ 2
-
-benches/hold_stimulus_short.sp: benches/gen_hold.py measure/hold.py
-	python3 benches/gen_hold.py $@ 1
 
 # the staircase and one pass with 32-chip holds, for the droop review
 benches/review/hold_stimulus_long.sp: benches/gen_hold.py measure/hold.py

@@ -14,7 +14,7 @@ held current of every cell of the drawn array, written by the conveyor and read 
 .param tclk={tc/4}
 .param fs={10u/(1+3*slow)}
 .param ripple=0 ripple_start=0
-.include benches/hold_stimulus_short.sp
+.include benches/hold_stimulus.sp
 .param tstop={hold_chips*tc}
 .csparam tc={tc}
 .csparam fs={fs}

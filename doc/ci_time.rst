@@ -60,8 +60,11 @@ signoff/pending with its three attempts.
 
 Since the last landing the channel's testbenches simulate the extracted array (its cost against the
 schematic was not measured on an idle machine), and the hold testbench of the channel writes the staircase and one
-pass of steps (52 chips) in place of the staircase and two passes (68 chips), while the drawn array's own hold testbench writes
-the staircase alone (35 chips).
+pass of steps (52 chips) in place of the staircase and two passes (68 chips). The drawn array's own hold
+testbench wrote the staircase alone (35 chips) in that run; since then it writes the same staircase and pass of
+steps as the channel's, because the held-error figure is defined with the steps, and its five runs took 380
+to 401 s of CPU each, 32.5 core-minutes, in a ``signoff run signoff/dowtap_array.toml`` after commit 78dac3b,
+which brings the whole sign-off to about 389 core-minutes.
 
 The previous landing's run, ``.ci/run`` on a clean clone of commit 733dc04, took 2,937 s on 8 cores and 311.8
 core-minutes: correlation 157.8, channel hold 32.6, ripple 80.3, stability 3.9, start-up 5.4 and the drawn

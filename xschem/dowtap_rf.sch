@@ -17,7 +17,7 @@ C {lab_pin.sym} 1020 170 0 1 {name=l4 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 980 200 0 0 {name=l5 sig_type=std_logic lab=rngb}
 C {lab_pin.sym} 1020 230 0 1 {name=l6 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1020 200 0 1 {name=l7 sig_type=std_logic lab=vssa}
-T {range switch at the summing end, l=0.3u passes 0.5 v at ss_cold; 80 um keeps its resistance, which follows vdda, near 1 % of rf} 940 250 0 0 0.15 0.15 {}
+T {range switch at the summing end, l=0.3u passes 0.5 v at ss_cold; 80 um cuts its resistance, which follows vdda, to a quarter of the 20 um switch} 940 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l8 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1480 200 0 0 {name=l9 sig_type=std_logic lab=rng}

@@ -56,10 +56,10 @@ The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices wit
 end, 1,226 um by 104 um (0.127 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). The bus
 and both summing nodes run the row's length between vssa shields, and each slice keeps its control nets apart
 from its memory gate, cascode loop and q. It has no DRC error in the kit's KLayout deck and matches its
-schematic in LVS. Its own hold testbench (the staircase, with the other blocks as schematics) reads 2.65 % of FS
-at tt, 3.02 % at fs_cold, 4.60 % at ff_hot and 5.01 % at sf_hot on the extracted array, and refuses the run at
-ss_cold, where a write reads 1.053 FS against 0.946 FS commanded (`signoff run signoff/dowtap_array.toml` in the
-same tree, SIGNOFF OPEN).
+schematic in LVS. Its own hold testbench (the channel's hold testbench, with the other blocks as schematics)
+reads 3.15 % of FS at tt and fs_cold, 5.17 % at ff_hot and 6.74 % at sf_hot on the extracted array, and refuses
+the run at ss_cold, where a write reads 1.059 FS against 0.946 FS commanded (`signoff run
+signoff/dowtap_array.toml` in the working tree after commit 78dac3b, SIGNOFF OPEN).
 
 ![correlation at tt](doc/corr_tt.png)
 
