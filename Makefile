@@ -10,13 +10,17 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/dowtap_seq.vvp build/cosim/dowtap_seq_fast.vvp build/cosim/dowtap_seq_slow.vvp \
   build/cosim/dowtap_seq_reset_fast.vvp build/cosim/dowtap_seq_reset_slow.vvp
 
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC := build/logic/dowtap_seq_fast.sp build/logic/dowtap_seq_slow.sp build/logic/dowtap_seq.json
+
 BENCH ?= corr
 CORNER ?= tt
 CONFIG := signoff/dowtap.toml
 
-.PHONY: all netlists layout extract plots cosim stimulus sim unit test demo review xtrtol chgtol crossed clean
+.PHONY: all netlists layout extract plots cosim logic stimulus sim unit test demo review xtrtol chgtol crossed clean
 
-all: netlists layout extract cosim stimulus
+all: netlists layout extract cosim logic stimulus
 
 netlists: $(NETLISTS) build/netlist/dowtap_array.spice
 
@@ -62,13 +66,36 @@ SEQ_PARAMS_slow := -P dowtap_seq_cosim.CLEAR_TICKS=8 -P dowtap_seq_cosim.RESET_R
 SEQ_PARAMS_reset_fast := -P dowtap_seq_cosim.CLEAR_TICKS=256
 SEQ_PARAMS_reset_slow := -P dowtap_seq_cosim.CLEAR_TICKS=64 -P dowtap_seq_cosim.RESET_RANGE=1
 
-build/cosim/dowtap_seq.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
+RTL := $(wildcard rtl/*.sv)
+
+build/cosim/dowtap_seq.vvp: $(RTL) benches/cosim/dowtap_seq_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-build/cosim/dowtap_seq_%.vvp: rtl/dowtap_seq.sv benches/cosim/dowtap_seq_cosim.sv
+build/cosim/dowtap_seq_%.vvp: $(RTL) benches/cosim/dowtap_seq_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 $(SEQ_PARAMS_$*) -o $@ $^
+
+# the sequencer on the kit's cells: the product, and the power testbench's copies with a clear of two clocks
+logic: $(LOGIC)
+
+.SECONDARY: build/logic/dowtap_seq_fast.json build/logic/dowtap_seq_slow.json
+
+LOGIC_PARAMS := CLEAR_TICKS=1024 RESET_RANGE=0
+LOGIC_PARAMS_fast := CLEAR_TICKS=2 RESET_RANGE=0
+LOGIC_PARAMS_slow := CLEAR_TICKS=2 RESET_RANGE=1
+
+# abc can hang where TMPDIR is long or TERM is unset
+build/logic/dowtap_seq.json: $(RTL) rtl/synth.tcl
+	@mkdir -p build/logic
+	$(LOGIC_PARAMS) OUT=build/logic/dowtap_seq TMPDIR=/tmp TERM=xterm yosys -q -l build/logic/dowtap_seq.log -c rtl/synth.tcl
+
+build/logic/dowtap_seq_%.json: $(RTL) rtl/synth.tcl
+	@mkdir -p build/logic
+	$(LOGIC_PARAMS_$*) OUT=build/logic/dowtap_seq_$* TMPDIR=/tmp TERM=xterm yosys -q -l build/logic/dowtap_seq_$*.log -c rtl/synth.tcl
+
+build/logic/dowtap_seq_%.sp: build/logic/dowtap_seq_%.json benches/gate_netlist.py
+	python3 benches/gate_netlist.py $< $@ --name dowtap_seq_$* --kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice --liberty $(LIBERTY)
 
 stimulus: benches/hold_stimulus.sp benches/review/hold_stimulus_long.sp
 
