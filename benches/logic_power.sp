@@ -36,8 +36,8 @@ vrng rng_req 0 {slow*vddd}
 * clock and reset roots at the end of a route from the block's pins
 xw_clk_in clk_in 0 cparasitic c=20f
 xw_rst_in rst_in 0 cparasitic c=20f
-* buf_8: 134 clock pins and 0.44 pF of clock wire
-xclk_root clk clk_in vddd_seq 0 sg13g2_buf_8
+* buf_2: seven clock pins and 16 fF of clock wire, the rest of the registers behind clock gates
+xclk_root clk clk_in vddd_seq 0 sg13g2_buf_2
 * buf_4: reset is slow and rare, so its edges may be too
 xrst_root rst_n rst_in vddd_seq 0 sg13g2_buf_4
 
