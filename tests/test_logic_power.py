@@ -15,24 +15,28 @@ SUPPLY = 1.2
 
 
 def test_cell_zero_through_a_code_period():
-    # chip 0 is the write; afterwards cell 0 takes the code from its last chip backwards
+    # chip 0 is the write; afterwards cell 0 takes the code from its last chip backwards, and a changed sign
+    # keeps the old line on for the first half clock
     assert logic_power.expected_lines(16, 0) == (1, 0, 0)
-    assert logic_power.expected_lines(16, 1) == (1, 0, 0)
-    assert logic_power.expected_lines(16, 2) == (0, 1, 0)
-    assert logic_power.expected_lines(17, 0) == (0, 0, 1)
-    assert logic_power.expected_lines(20, 3) == (0, 1, 0)
+    assert logic_power.expected_lines(16, 3) == (1, 0, 0)
+    assert logic_power.expected_lines(16, 4) == (0, 0, 0)
+    assert logic_power.expected_lines(16, 5) == (0, 1, 0)
+    assert logic_power.expected_lines(17, 0) == (0, 1, 1)
+    assert logic_power.expected_lines(17, 1) == (0, 0, 1)
+    assert logic_power.expected_lines(20, 0) == (0, 1, 0)
+    assert logic_power.expected_lines(20, 7) == (0, 1, 0)
     assert logic_power.expected_lines(31, 1) == (0, 0, 1)
 
 
-def waves(shift=0.0, swap=False):
-    # lines of cell 0 stepped at every half clock from the expected levels
+def waves(delay=0.0, swap=False):
+    # lines of cell 0 stepped at every half clock from the expected levels, each step late by delay
     time = np.arange(0, T0 + 7 * TC, TC / 64)
     lines = np.zeros((3, time.size))
     for index, t in enumerate(time):
-        chip, rest = divmod(t - T0 - shift, TC)
+        chip, rest = divmod(t - T0 - delay, TC)
         if chip < 0:
             continue
-        lines[:, index] = logic_power.expected_lines(int(chip), int(rest // (TC / 4)))
+        lines[:, index] = logic_power.expected_lines(int(chip), int(rest // (TC / 8)))
     if swap:
         lines = lines[[0, 2, 1]]
     return time, list(SUPPLY * lines)
@@ -43,14 +47,19 @@ def test_expected_lines_pass():
     logic_power.check_lines(time, lines, T0, TC, SUPPLY)
 
 
+def test_lines_late_by_half_a_half_clock_pass():
+    time, lines = waves(delay=TC / 16)
+    logic_power.check_lines(time, lines, T0, TC, SUPPLY)
+
+
 def test_swapped_lines_fail():
     time, lines = waves(swap=True)
     with pytest.raises(MeasureError):
         logic_power.check_lines(time, lines, T0, TC, SUPPLY)
 
 
-def test_lines_a_tick_late_fail():
-    time, lines = waves(shift=TC / 4)
+def test_lines_a_half_clock_late_fail():
+    time, lines = waves(delay=TC / 8)
     with pytest.raises(MeasureError):
         logic_power.check_lines(time, lines, T0, TC, SUPPLY)
 
@@ -73,7 +82,7 @@ def test_ratio_of_the_stand_in_to_the_sequencer(tmp_path, capsys):
     assert float(printed["cpu_s"]) == pytest.approx(88.5)
 
 
-@pytest.mark.parametrize("changes", [{"write_1": T0 + TC / 4}, {"write_1": T0 - 0.1e-9}, {"seq_mw": 0.0}])
+@pytest.mark.parametrize("changes", [{"write_1": T0 + TC / 8}, {"write_1": T0 - 0.1e-9}, {"seq_mw": 0.0}])
 def test_late_or_early_write_or_dead_supply_fail(tmp_path, changes):
     write_run(tmp_path, **changes)
     with pytest.raises(MeasureError):
