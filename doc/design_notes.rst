@@ -537,3 +537,51 @@ chip shortens. The path has not been found, and the row it inflates (dr_fast) is
 The planted circuit fault crossed the gates of the steer schematic. Once the channel simulated the extracted
 array, the steer schematic was no longer in any testbench and the sign-off reported the fault as not caught
 (sign-off run of commit 0553c31). The fault now swaps the p and n lines at the core's instance of the array.
+
+Sequencer power
+---------------
+
+The co-simulated sequencer draws no current, and the power rows counted a stand-in sized by hand for about 55
+flip-flops. Synthesised onto the kit's cells and simulated on transistors at tt (testbench ``logic_power`` at
+commit 11dcc90), the first sequencer drew 0.942 mW at 160 MHz and 0.234 mW at 40 MHz, with its clear cut to
+two clocks, which leaves 134 of the product's 143 flip-flops. Every one of them saw every clock. With a
+stand-in sized to it, the correlation at tt read 2.339 mW in the fast range and 0.661 mW in the slow range.
+The analog channel and its drivers take about 1.31 and 0.41 mW, so the logic has about 0.19 and 0.09 mW.
+
+On the kit's cells at tt, a flip-flop whose data stays still draws 21.5 fJ a clock cycle, a clock gate that
+stays off 15.7 fJ, and a latch about as much as a flip-flop, besides the charge of their clock pins. The
+logic's power is therefore set by the cells that see a clock, far more than by the lines that change. The
+sequencer was rebuilt in four cuts, each run against the first form in Icarus (``tests/test_sequencer.py``)
+and in ``logic_power`` at tt in the fast range:
+
+========================================================================================  ========
+cut                                                                                       power
+========================================================================================  ========
+first form, 143 flip-flops on every clock (134 in the testbench), a buf_8 clock root     0.942 mW
+registers behind clock gates, two banks of 16 sign registers                              0.248 mW
+signs decoded from each bank's pointer, latches for the half-clock copies                 0.197 mW
+phase registers and latches on a clock gated to ticks 0 and 2, a buf_2 clock root         0.180 mW
+parity from the bank pointers, tick decoded only for the full-clock registers             0.164 mW
+========================================================================================  ========
+
+In the cut with decoded signs, the lines' gates, which toggle with the bank enables, and the tick decoded at
+every clock drew about 0.45 pJ a clock, about as much as its registers and latches. The last cut draws
+0.041 mW at 40 MHz. The stand-in of the first channel, four buf_1 into 0.18 pF, draws 0.171 and 0.042 mW
+beside it, and the row logic_load now holds it between 1 and 1.15 times the sequencer.
+
+``logic_power`` stopped with a time step too small shortly after a clock edge, at the node between the clock
+source's 50 Ohm and the clock root, with the channel's charge tolerance of 1e-13. With 20 fF for the route
+from the block's pin to each root buffer and a charge tolerance of 1e-14 in the deck it runs through. On the
+cut with sign registers the tolerances of 1e-13 and 1e-14 gave 0.206 and 0.210 mA from vddd.
+
+The post first sampled cell 0's lines three quarters into each tick, a quarter tick after the last half-clock
+edge. The first write comes 1.13 ns after its clock edge at tt and 0.80 to 1.80 ns at the other corners
+(ff_hot to ss_cold, fast range), through the clock root, a clock gate, a register and the lines' gates, so
+at the 1.08 V corners the post refused runs whose lines were right but still moving. It now samples each
+half clock nine tenths in, and the five corners pass in the fast range (``signoff sim`` of
+``logic_power`` on the files of commit aa4966a with the post of commit b0afe4f, outside the sign-off, whose
+row is at tt).
+
+The clock gates delay the gated clocks by a gate against the registers on the full clock, and the testbench
+has no clock tree to balance them. The synchronisers feed the clear logic across that step, and the banks,
+two gates deep, take clr instead of clearing, because clr does not change at the last clock of a clear.

@@ -114,8 +114,8 @@ Findings of the first review
      - medium
      - The correlation and ripple testbenches carry a stand-in for the sequencer's clock load on vddd and a
        20 Ohm shared return between vssa and vssd. The stand-in is four kit clock buffers into 0.73 pF of
-       MIM capacitors, sized by hand to draw about the 55 x 11 fJ a clock edge of the sequencer. The power
-       rows count it.
+       MIM capacitors, which the row logic_load holds to between 1 and 1.15 times the power of the
+       synthesised sequencer on transistors. The power rows count it.
      - Testbench ``corr`` at tt in the fast range with the load off, on and four times on (``make review``,
        on the schematic at commit bcf2b95): lag_err_pct 2.588, 2.776 and 3.086 %, dr_db 23.855, 23.838 and
        23.810 dB, power 1.188, 1.361 and 1.882 mW. From off to on, lag_err grows by 0.19 % and dr_db falls by
@@ -409,6 +409,29 @@ Review of the amended plan
      - medium
      - As C1.
      - doc/ci_time.rst.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - L1
+     - Sequencer counted on transistors: 2.34 mW (fast), 0.66 mW (slow).
+     - high
+     - Clock-gated sequencer, 0.164 and 0.041 mW; stand-in held to it (logic_load).
+     - ``logic_power``, ``corr`` at tt (commit aa4966a): 1.484, 0.449 mW.
+   * - L2
+     - Correlation figures omitted the input's phase; edges at the write's start read 5.57 %.
+     - low
+     - README and pending name the standard input's quarter-chip lead.
+     - ``corr`` at tt, advance 0.25, 0, -0.25: 2.94, 5.57, 8.89 %.
 
 Crossed corners
 ---------------

@@ -22,10 +22,13 @@ differential output because the code is balanced.
 ## Results
 
 The figures below come from `signoff run signoff/dowtap.toml` and `signoff run signoff/dowtap_array.toml` in the
-working tree of commit 0553c31 (the circuits, layout and testbenches of this landing), at the five locked corners
-and in both ranges where the row has them. The leaf blocks are simulated from their schematics and the array
-from its extracted layout (capacitance only), in every testbench of the channel. Every row not met is listed in
-`signoff/pending` with its figure.
+working tree of commit 0553c31, at the five locked corners and in both ranges where the row has them, except the
+power and logic_load rows, which come from `signoff sim` at tt with the sequencer and testbenches of commit
+aa4966a. The sequencer of commit 0553c31 drove the same lines at the same half clocks, and the circuits, layout
+and other testbenches are those of this landing. The leaf blocks are simulated from
+their schematics and the array from its extracted layout (capacitance only), in every testbench of the
+channel. Every correlation figure is for the standard input (0.4 FS dark, 1.8 FS lit), whose chip edges lead
+the write by a quarter chip. Every row not met is listed in `signoff/pending` with its figure.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
@@ -34,7 +37,7 @@ from its extracted layout (capacitance only), in every testbench of the channel.
 | dr_fast, corr.dr_db | at least 21 dB | 23.77 dB | ff_hot | 23.77 to 25.63 dB | met at every corner |
 | dr_slow, corr.dr_db | at least 21 dB | 23.90 dB | ff_hot | 23.90 to 24.00 dB | met at every corner |
 | held_error, hold.err_pct | at most 3 % | 6.67 % | sf_hot | 3.15 to 6.67 %; refused at ss_cold | pending |
-| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 3.67 % | tt, slow, sample 4 | 0.51 to 3.67 %, four samples over 3 % | pending |
+| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 3.67 % | tt, slow, sample 4 | 0.51 to 3.67 %, four samples over 3 %, standard input's phase only | pending |
 | ripple, ripple.disturb_db | at most -40 dB | -43.2 dB | ss_cold, fast | -56.1 to -43.2 dB | met at every corner |
 | pm_amp, stab.pm_amp_deg | at least 55 deg | 65.8 deg | fs_cold, fast | 65.8 to 73.5 deg | met at every corner |
 | pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 64.0 deg | ss_cold, fast | 64.0 to 74.3 deg | met at every corner |
@@ -42,15 +45,33 @@ from its extracted layout (capacitance only), in every testbench of the channel.
 | startup, start.ready_us | at most 5 us | 1.02 us | sf_hot, 1 us ramp | 0 to 1.02 us | met at every corner, both ramps |
 | power_fast, corr.power_mw | at most 1.5 mW | 1.484 mW | tt | | met |
 | power_slow, corr.power_mw | at most 0.5 mW | 0.449 mW | tt | | met |
+| logic_load, logic_power.standin_ratio | 1 to 1.15 | 1.025 | tt, slow | 1.025 to 1.039 | met |
 | dr_60M (stretch), corr.dr_db | at least 21 dB | 24.61 dB | ff_hot | 24.61 to 26.98 dB | met, with a peak 1.06 to 1.40 of 16 a |
 
-The correlation peak is 0.965 to 0.990 of 16 a at four corners, but 1.194 at ss_cold in the fast range, where
-every output and the array's port currents run 19 % high and the lag error reads 19.5 %, and 1.06 to 1.40 at
-60 Mchip/s. The same runs with the array's schematic read 0.996 at ss_cold, so the excess comes from the
-drawn array's couplings to the logic's nets (design notes, drawn array). dr_db counts that excess as range, so
-the dr_fast figure at ss_cold (25.6 dB) overstates the channel there; the item stands in `signoff/pending`
-(extracted_gain). dr_db is noiseless, because devices are silent in transient, and the noise estimate from
-.noise comes with the model. The model, logic and flow rows are not built yet.
+With the standard input the correlation peak is 0.965 to 0.990 of 16 a at four corners, but 1.194 at ss_cold in
+the fast range, where every output and the array's port currents run 19 % high and the lag error reads 19.5 %,
+and 1.06 to 1.40 at 60 Mchip/s. The same runs with the array's schematic read 0.996 at ss_cold, so the excess
+comes from the drawn array's couplings to the logic's nets (design notes, drawn array). dr_db counts that
+excess as range, so the dr_fast figure at ss_cold (25.6 dB) overstates the channel there; the item stands in
+`signoff/pending` (extracted_gain). dr_db is noiseless, because devices are silent in transient, and the noise
+estimate from .noise comes with the model. The model, the logic's testbench and reset test, and the flow rows
+are not built yet.
+
+An echo's chip edges can fall at any phase of the filter's chips, and the standard input's quarter-chip lead is
+the most favourable one measured. With the edges at the start of the write or later, the fast range's lag error
+is larger and misses the 3 % as well, and the peak reads above 16 a: at tt with no mismatch, 5.57 % and 1.024
+of 16 a with the edges at the start of the write, and 8.89 % and 1.058 with them a quarter chip after it,
+against 2.94 % and 0.971 with the standard input's lead (`signoff sim` of corr with `--at
+advance=0.25,0,-0.25` on the files of commit aa4966a, extracted array).
+
+The power rows count the sequencer through a stand-in on vddd (`benches/logic_load.sp`), because the
+co-simulated sequencer draws no current. The testbench `logic_power` synthesises dowtap_seq onto the kit's
+standard cells and simulates it on transistors at tt, with the wire capacitance of the kit's Liberty
+wire-load model on every net and 25 fF on each output, beside the stand-in. The sequencer draws 0.164 mW at
+160 MHz and 0.041 mW at 40 MHz, the stand-in 0.171 and 0.042 mW (`signoff sim` at tt on the files of
+commit aa4966a), and the row logic_load holds the stand-in between 1 and 1.15 times the sequencer. Of the
+1.484 mW in the fast range, 1.270 mW is drawn from vdda and 0.215 mW from vddd, 0.171 mW of it by the
+stand-in.
 
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
 end, 1,226 um by 104 um (0.127 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). The bus
@@ -76,7 +97,7 @@ The drawn array and its first slices (`make plots`, from the layout built at com
 ## Using it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the Icarus
-d_cosim shim, xschem, Magic, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the
+d_cosim shim, xschem, Magic, Icarus Verilog, Yosys with read_slang, Python 3 with the packages in `requirements.txt`, and `signoff`, the
 project's sign-off tool. `signoff run` prints a verdict on its last line, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
@@ -88,6 +109,7 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 | `make netlists` | the leaf cells' SPICE, written by xschem into `build/netlist` |
 | `make layout` | the array drawn by Magic into `build/layout` (never committed) |
 | `make extract` | the drawn array extracted by `signoff extract` into `build/extracted`, which the channel's testbenches simulate |
+| `make logic` | the sequencer synthesised onto the kit's standard cells by Yosys, and its SPICE for the power testbench, in `build/logic` |
 | `make plots` | the pictures of the drawn array in `doc/`, through KLayout's Python module (`PYTHON_EXE`) |
 | `make review` | the design review's runs outside the sign-off: idle state, supply, output offset over mismatch, bright chip, logic load, input edge, flipped code, slow and 32-chip holds, power-up and skew |
 | `make crossed` | each block's shortest testbench at the crossed corners, outside the sign-off |
@@ -125,6 +147,15 @@ clocks (6.4 us at 160 MHz) after reset, while en is low and after every range ch
 chips after clr is released. After a clock stop longer than a cell can hold its sample, en or rst_n must be
 pulsed.
 
+Only the synchronisers of en and rng_req, the tick's low bit and two clock gates see every clock. Every line
+changes at the rising or falling edge of tick 0 or tick 2, so the phase registers run on a gated clock that
+passes those two ticks, with latches for the half-clock phases. Two banks, one for even and one for odd
+chips, each hold the pointer of their chip's written cell, from which the cells' signs are decoded, and a
+bank is loaded only while its lines are off. Each line is an OR of terms of which at most one input changes
+at any edge. Synthesised with the 1024-clock clear, the sequencer has 33 flip-flops, 6 latches and 4 clock
+gates among 322 kit cells (4,450 um2), against 143 flip-flops in its first form. It drives the same lines at
+the same half clocks as that first form (`tests/test_sequencer.py`). The clear must last at least two clocks.
+
 ## Contents
 
 | folder | contents |
@@ -132,9 +163,9 @@ pulsed.
 | `xschem/` | leaf cells: dowtap_bias, dowtap_conv, dowtap_cell, dowtap_steer, dowtap_dump, dowtap_dummy, dowtap_ota, dowtap_cmi, dowtap_rf |
 | `spice/` | levels above the leaves: dowtap_array, dowtap_iv, dowtap_core |
 | `layout/` | the Magic Tcl script that draws dowtap_array |
-| `rtl/` | dowtap_seq, the pointer, code rotation, clear and range logic |
+| `rtl/` | dowtap_seq, the pointer, code rotation, clear and range logic, its clock gate and latch, and the Yosys script that maps it onto the kit's cells |
 | `benches/` | ngspice testbenches, the sequencer's d_cosim wrapper, the review testbenches and the crossed corners |
 | `measure/` | post-processing of the testbenches, with its tests in `tests/` |
-| `tests/` | unit tests of the measurement code, a kept ngspice output (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `tests/` | unit tests of the measurement code and the netlist writer, the sequencer against its first form in Icarus (`tests/logic/`), a kept ngspice output (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations of the channel and of the drawn array, the locked limits and the pending list |
 | `doc/` | design review table, design notes, CI time |
