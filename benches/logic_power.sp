@@ -1,21 +1,21 @@
 switching power of the sequencer on the kit's cells, with the stand-in of its load beside it
 
 * the sequencer synthesised with its clear after reset cut to 2 clocks and left in reset in the run's range;
-* its inputs and clock through 50 Ohm, its outputs into the wire to the core's drivers; four chips, two of
-* each parity, stand for the read phase, because every chip switches the same number of lines
+* its inputs and clock through 50 Ohm, its outputs into the wire to the core's drivers; power is taken over
+* one code period, chips 1 to 16, so that every pointer and sign is counted once
 
 .param fchip=40e6
 .param tc={(1+3*slow)/fchip}
 .param tclk={tc/4}
 .param clear_ticks=2
 .param t0={(6+clear_ticks)*tclk}
-.param tstop={t0+6*tc+tclk}
+.param tstop={t0+17*tc+tclk}
 .csparam tc={tc}
 .csparam t0={t0}
 .csparam tstop={tstop}
 .csparam tstep={tclk/10}
-.csparam tmeasure={t0+2*tc}
-.csparam tmeasure_end={t0+6*tc}
+.csparam tmeasure={t0+tc}
+.csparam tmeasure_end={t0+17*tc}
 .csparam vddd_set={vddd}
 
 .include build/logic/dowtap_seq_fast.sp

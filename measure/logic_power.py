@@ -6,7 +6,7 @@ from correlation import CHIPS, CODE, MeasureError, cpu_seconds, read_values, rea
 
 # every line settles within this share of a half clock after its edge
 SETTLED = 0.9
-CHECKED_CHIPS = 6
+CHECKED_CHIPS = 17
 
 
 def expected_lines(chip, half, code=CODE):

@@ -30,7 +30,7 @@ def test_cell_zero_through_a_code_period():
 
 def waves(delay=0.0, swap=False):
     # lines of cell 0 stepped at every half clock from the expected levels, each step late by delay
-    time = np.arange(0, T0 + 7 * TC, TC / 64)
+    time = np.arange(0, T0 + 18 * TC, TC / 80)
     lines = np.zeros((3, time.size))
     for index, t in enumerate(time):
         chip, rest = divmod(t - T0 - delay, TC)
