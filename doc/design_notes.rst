@@ -552,7 +552,7 @@ On the kit's cells at tt, a flip-flop whose data stays still draws 21.5 fJ a clo
 stays off 15.7 fJ, and a latch about as much as a flip-flop, besides the charge of their clock pins. The
 logic's power is therefore set by the cells that see a clock, far more than by the lines that change. The
 sequencer was rebuilt in four cuts, each run against the first form in Icarus (``tests/test_sequencer.py``)
-and in ``logic_power`` at tt in the fast range:
+and in ``logic_power`` at tt in the fast range, whose power was then taken over chips 2 to 5:
 
 ========================================================================================  ========
 cut                                                                                       power
@@ -565,9 +565,13 @@ parity from the bank pointers, tick decoded only for the full-clock registers   
 ========================================================================================  ========
 
 In the cut with decoded signs, the lines' gates, which toggle with the bank enables, and the tick decoded at
-every clock drew about 0.45 pJ a clock, about as much as its registers and latches. The last cut draws
-0.041 mW at 40 MHz. The stand-in of the first channel, four buf_1 into 0.18 pF, draws 0.171 and 0.042 mW
-beside it, and the row logic_load now holds it between 1 and 1.15 times the sequencer.
+every clock drew about 0.45 pJ a clock, about as much as its registers and latches.
+
+Four chips read the last cut 3.5 % low: over chips 2 to 17 it drew 0.170 mW against 0.164 mW over chips 2
+to 5, because the pointers' carries and the fill count differ from chip to chip. The testbench now takes one
+code period, chips 1 to 16: 0.170 mW at 160 MHz and 0.043 mW at 40 MHz. The stand-in of the first channel,
+four buf_1 into 0.18 pF, drew 0.171 and 0.042 mW beside it, under the sequencer in the slow range (logic_load
+0.994), so its capacitors are now 0.19 pF: 0.177 and 0.044 mW, logic_load 1.043 and 1.028.
 
 ``logic_power`` stopped with a time step too small shortly after a clock edge, at the node between the clock
 source's 50 Ohm and the clock root, with the channel's charge tolerance of 1e-13. With 20 fF for the route

@@ -113,7 +113,7 @@ Findings of the first review
      - The logic switching beside the filter was not represented, and its power was counted nowhere.
      - medium
      - The correlation and ripple testbenches carry a stand-in for the sequencer's clock load on vddd and a
-       20 Ohm shared return between vssa and vssd. The stand-in is four kit clock buffers into 0.73 pF of
+       20 Ohm shared return between vssa and vssd. The stand-in is four kit clock buffers into 0.76 pF of
        MIM capacitors, which the row logic_load holds to between 1 and 1.15 times the power of the
        synthesised sequencer on transistors. The power rows count it.
      - Testbench ``corr`` at tt in the fast range with the load off, on and four times on (``make review``,
@@ -425,8 +425,8 @@ Later findings
    * - L1
      - Sequencer counted on transistors: 2.34 mW (fast), 0.66 mW (slow).
      - high
-     - Clock-gated sequencer, 0.164 and 0.041 mW; stand-in held to it (logic_load).
-     - ``logic_power``, ``corr`` at tt (commit aa4966a): 1.484, 0.449 mW.
+     - Clock-gated sequencer, 0.170 and 0.043 mW; stand-in held to it (logic_load).
+     - ``logic_power``, ``corr`` at tt (commit 8bc4ec8): 1.490, 0.450 mW.
    * - L2
      - Correlation figures omitted the input's phase; edges at the write's start read 5.57 %.
      - low

@@ -24,8 +24,8 @@ differential output because the code is balanced.
 The figures below come from `signoff run signoff/dowtap.toml` and `signoff run signoff/dowtap_array.toml` in the
 working tree of commit 0553c31, at the five locked corners and in both ranges where the row has them, except the
 power and logic_load rows, which come from `signoff sim` at tt with the sequencer and testbenches of commit
-aa4966a. The sequencer of commit 0553c31 drove the same lines at the same half clocks, and the circuits, layout
-and other testbenches are those of this landing. The leaf blocks are simulated from
+8bc4ec8. The sequencer of commit 0553c31 drove the same lines at the same half clocks, and the circuits and
+layout are those of this landing. The leaf blocks are simulated from
 their schematics and the array from its extracted layout (capacitance only), in every testbench of the
 channel. Every correlation figure is for the standard input (0.4 FS dark, 1.8 FS lit), whose chip edges lead
 the write by a quarter chip. Every row not met is listed in `signoff/pending` with its figure.
@@ -43,9 +43,9 @@ the write by a quarter chip. Every row not met is listed in `signoff/pending` wi
 | pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 64.0 deg | ss_cold, fast | 64.0 to 74.3 deg | met at every corner |
 | pm_loops, stab.pm_loops_deg | at least 45 deg | 59.9 deg | tt, slow | 59.9 to 80.7 deg | met at every corner |
 | startup, start.ready_us | at most 5 us | 1.02 us | sf_hot, 1 us ramp | 0 to 1.02 us | met at every corner, both ramps |
-| power_fast, corr.power_mw | at most 1.5 mW | 1.484 mW | tt | | met |
-| power_slow, corr.power_mw | at most 0.5 mW | 0.449 mW | tt | | met |
-| logic_load, logic_power.standin_ratio | 1 to 1.15 | 1.025 | tt, slow | 1.025 to 1.039 | met |
+| power_fast, corr.power_mw | at most 1.5 mW | 1.490 mW | tt | | met |
+| power_slow, corr.power_mw | at most 0.5 mW | 0.450 mW | tt | | met |
+| logic_load, logic_power.standin_ratio | 1 to 1.15 | 1.028 | tt, slow | 1.028 to 1.043 | met |
 | dr_60M (stretch), corr.dr_db | at least 21 dB | 24.61 dB | ff_hot | 24.61 to 26.98 dB | met, with a peak 1.06 to 1.40 of 16 a |
 
 With the standard input the correlation peak is 0.965 to 0.990 of 16 a at four corners, but 1.194 at ss_cold in
@@ -67,11 +67,11 @@ advance=0.25,0,-0.25` on the files of commit aa4966a, extracted array).
 The power rows count the sequencer through a stand-in on vddd (`benches/logic_load.sp`), because the
 co-simulated sequencer draws no current. The testbench `logic_power` synthesises dowtap_seq onto the kit's
 standard cells and simulates it on transistors at tt, with the wire capacitance of the kit's Liberty
-wire-load model on every net and 25 fF on each output, beside the stand-in. The sequencer draws 0.164 mW at
-160 MHz and 0.041 mW at 40 MHz, the stand-in 0.171 and 0.042 mW (`signoff sim` at tt on the files of
-commit aa4966a), and the row logic_load holds the stand-in between 1 and 1.15 times the sequencer. Of the
-1.484 mW in the fast range, 1.270 mW is drawn from vdda and 0.215 mW from vddd, 0.171 mW of it by the
-stand-in.
+wire-load model on every net and 25 fF on each output, beside the stand-in. Over one code period the
+sequencer draws 0.170 mW at 160 MHz and 0.043 mW at 40 MHz, the stand-in 0.177 and 0.044 mW (`signoff sim`
+at tt on the files of commit 8bc4ec8), and the row logic_load holds the stand-in between 1 and 1.15 times the
+sequencer. Of the 1.490 mW in the fast range, 1.270 mW is drawn from vdda and 0.221 mW from vddd, 0.177 mW of
+it by the stand-in.
 
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
 end, 1,226 um by 104 um (0.127 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). The bus
