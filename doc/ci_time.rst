@@ -19,56 +19,57 @@ Times of the testbenches
    * - dowtap
      - corr (five corners in both ranges, 16 mismatch runs, 60 Mchip/s)
      - 31
-     - 303 to 533
-     - 208.3
+     - 208 to 386
+     - 146.4
    * - dowtap
      - hold (five corners)
      - 5
-     - 372 to 414
-     - 32.9
+     - 277 to 302
+     - 24.1
    * - dowtap
      - ripple (five corners in both ranges)
      - 10
-     - 514 to 735
-     - 101.3
+     - 314 to 446
+     - 62.1
    * - dowtap
      - stab (five corners in both ranges)
      - 10
-     - 23 to 54
-     - 6.1
+     - 15 to 35
+     - 3.6
    * - dowtap
      - start (five corners, two ramps)
      - 10
-     - 28 to 64
-     - 7.5
+     - 17 to 39
+     - 4.6
+   * - dowtap
+     - logic_power (tt, both ranges)
+     - 2
+     - 487 to 525
+     - 16.9
    * - dowtap_array
-     - hold on the extracted array, staircase (five corners)
+     - hold on the extracted array (five corners)
      - 5
-     - 227 to 244
-     - 19.7
+     - 297 to 332
+     - 25.7
    * - all
      -
-     - 71
+     - 73
      -
-     - 375.7
+     - 283.2
 
 The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``.ci/run`` on a clean clone of
-commit e5f2172 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
-and both planted faults were caught; the run took 3,410 s of wall time. The planted faults add about 6
-core-minutes to the table. The whole sign-off misses the aim of 200 core-minutes and is listed in
+commit d831ae2 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
+and both planted faults were caught; the run took 2,997 s of wall time. The circuit fault's correlation run
+adds 4.6 core-minutes to the table, and the layout fault is caught by LVS without a simulation, so the whole
+sign-off cost 287.8 core-minutes. The whole sign-off misses the aim of 200 core-minutes and is listed in
 signoff/pending with its three attempts.
 
-Since the last landing the channel's testbenches simulate the extracted array (its cost against the
-schematic was not measured on an idle machine), and the hold testbench of the channel writes the staircase and one
-pass of steps (52 chips) in place of the staircase and two passes (68 chips). The drawn array's own hold
-testbench wrote the staircase alone (35 chips) in that run; since then it writes the same staircase and pass of
-steps as the channel's, because the held-error figure is defined with the steps, and its five runs took 380
-to 401 s of CPU each, 32.5 core-minutes, in a ``signoff run signoff/dowtap_array.toml`` after commit 78dac3b,
-which brings the whole sign-off to about 389 core-minutes.
-
-The previous landing's run, ``.ci/run`` on a clean clone of commit 733dc04, took 2,937 s on 8 cores and 311.8
-core-minutes: correlation 157.8, channel hold 32.6, ripple 80.3, stability 3.9, start-up 5.4 and the drawn
-array's hold 31.8, all on the array's schematic with estimated wire loads.
+The previous landing's run, ``.ci/run`` on a clean clone of commit e5f2172, took 3,410 s on 8 cores and 375.7
+core-minutes: correlation 208.3, channel hold 32.9, ripple 101.3, stability 6.1, start-up 7.5 and the drawn
+array's hold 19.7 (with the staircase alone). The two runs differ in the logic_power testbench, the sequencer,
+which drives the same lines, and the stand-in's capacitors, which do not explain why the other testbenches
+took less CPU time in the run of commit d831ae2; the cause was not looked into. No other simulation ran on
+the machine during that run.
 
 Where a correlation run spends its time
 ---------------------------------------

@@ -21,24 +21,22 @@ differential output because the code is balanced.
 
 ## Results
 
-The figures below come from `signoff run signoff/dowtap.toml` and `signoff run signoff/dowtap_array.toml` in the
-working tree of commit 0553c31, at the five locked corners and in both ranges where the row has them, except the
-power and logic_load rows, which come from `signoff sim` at tt with the sequencer and testbenches of commit
-8bc4ec8. The sequencer of commit 0553c31 drove the same lines at the same half clocks, and the circuits and
-layout are those of this landing. The leaf blocks are simulated from
-their schematics and the array from its extracted layout (capacitance only), in every testbench of the
-channel. Every correlation figure is for the standard input (0.4 FS dark, 1.8 FS lit), whose chip edges lead
-the write by a quarter chip. Every row not met is listed in `signoff/pending` with its figure.
+The figures below come from `.ci/run` on a clean clone of commit d831ae2 (`signoff run signoff/dowtap.toml`
+and `signoff run signoff/dowtap_array.toml`), at the five locked corners and in both ranges where the row has
+them. The leaf blocks are simulated from their schematics and the array from its extracted layout
+(capacitance only), in every testbench of the channel. Every correlation figure is for the standard input
+(0.4 FS dark, 1.8 FS lit), whose chip edges lead the write by a quarter chip. Every row not met is listed in
+`signoff/pending` with its figure.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| function_typ, corr.psr_db | at least 10 dB at tt | 11.95 dB | tt, fast | | met |
-| function, corr.psr_db | at least 10 dB | 11.66 dB | ss_cold, fast | 11.66 to 12.00 dB | met at every corner |
-| dr_fast, corr.dr_db | at least 21 dB | 23.77 dB | ff_hot | 23.77 to 25.63 dB | met at every corner |
-| dr_slow, corr.dr_db | at least 21 dB | 23.90 dB | ff_hot | 23.90 to 24.00 dB | met at every corner |
-| held_error, hold.err_pct | at most 3 % | 6.67 % | sf_hot | 3.15 to 6.67 %; refused at ss_cold | pending |
-| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 3.67 % | tt, slow, sample 4 | 0.51 to 3.67 %, four samples over 3 %, standard input's phase only | pending |
-| ripple, ripple.disturb_db | at most -40 dB | -43.2 dB | ss_cold, fast | -56.1 to -43.2 dB | met at every corner |
+| function_typ, corr.psr_db | at least 10 dB at tt | 11.96 dB | tt, fast | | met |
+| function, corr.psr_db | at least 10 dB | 11.66 dB | ss_cold, fast | 11.66 to 12.01 dB | met at every corner |
+| dr_fast, corr.dr_db | at least 21 dB | 23.78 dB | fs_cold | 23.78 to 25.63 dB | met at every corner |
+| dr_slow, corr.dr_db | at least 21 dB | 23.90 dB | ff_hot | 23.90 to 24.01 dB | met at every corner |
+| held_error, hold.err_pct | at most 3 % | 6.71 % | sf_hot | 3.14 to 6.71 %; refused at ss_cold | pending |
+| lag_error, corr.lag_err_pct | at most 3 % over 8 samples | 3.65 % | tt, slow, sample 4 | 0.52 to 3.65 %, four samples over 3 %, standard input's phase only | pending |
+| ripple, ripple.disturb_db | at most -40 dB | -44.7 dB | ff_hot, slow | -60.2 to -44.7 dB | met at every corner |
 | pm_amp, stab.pm_amp_deg | at least 55 deg | 65.8 deg | fs_cold, fast | 65.8 to 73.5 deg | met at every corner |
 | pm_amp_cm, stab.pm_amp_cm_deg | at least 55 deg | 64.0 deg | ss_cold, fast | 64.0 to 74.3 deg | met at every corner |
 | pm_loops, stab.pm_loops_deg | at least 45 deg | 59.9 deg | tt, slow | 59.9 to 80.7 deg | met at every corner |
@@ -48,14 +46,14 @@ the write by a quarter chip. Every row not met is listed in `signoff/pending` wi
 | logic_load, logic_power.standin_ratio | 1 to 1.15 | 1.028 | tt, slow | 1.028 to 1.043 | met |
 | dr_60M (stretch), corr.dr_db | at least 21 dB | 24.61 dB | ff_hot | 24.61 to 26.98 dB | met, with a peak 1.06 to 1.40 of 16 a |
 
-With the standard input the correlation peak is 0.965 to 0.990 of 16 a at four corners, but 1.194 at ss_cold in
+With the standard input the correlation peak is 0.965 to 0.992 of 16 a at four corners, but 1.195 at ss_cold in
 the fast range, where every output and the array's port currents run 19 % high and the lag error reads 19.5 %,
-and 1.06 to 1.40 at 60 Mchip/s. The same runs with the array's schematic read 0.996 at ss_cold, so the excess
-comes from the drawn array's couplings to the logic's nets (design notes, drawn array). dr_db counts that
-excess as range, so the dr_fast figure at ss_cold (25.6 dB) overstates the channel there; the item stands in
-`signoff/pending` (extracted_gain). dr_db is noiseless, because devices are silent in transient, and the noise
-estimate from .noise comes with the model. The model, the logic's testbench and reset test, and the flow rows
-are not built yet.
+and 1.06 to 1.40 at 60 Mchip/s. Runs of commit 0553c31 with the array's schematic read 0.996 at ss_cold, so the
+excess comes from the drawn array's couplings to the logic's nets (design notes, drawn array). dr_db counts
+that excess as range, so the dr_fast figure at ss_cold (25.6 dB) overstates the channel there; the item stands
+in `signoff/pending` (extracted_gain). dr_db is noiseless, because devices are silent in transient, and the
+noise estimate from .noise comes with the model. The model, the logic's testbench and reset test, and the flow
+rows are not built yet.
 
 An echo's chip edges can fall at any phase of the filter's chips, and the standard input's quarter-chip lead is
 the most favourable one measured. With the edges at the start of the write or later, the fast range's lag error
@@ -68,19 +66,17 @@ The power rows count the sequencer through a stand-in on vddd (`benches/logic_lo
 co-simulated sequencer draws no current. The testbench `logic_power` synthesises dowtap_seq onto the kit's
 standard cells and simulates it on transistors at tt, with the wire capacitance of the kit's Liberty
 wire-load model on every net and 25 fF on each output, beside the stand-in. Over one code period the
-sequencer draws 0.170 mW at 160 MHz and 0.043 mW at 40 MHz, the stand-in 0.177 and 0.044 mW (`signoff sim`
-at tt on the files of commit 8bc4ec8), and the row logic_load holds the stand-in between 1 and 1.15 times the
-sequencer. Of the 1.490 mW in the fast range, 1.270 mW is drawn from vdda and 0.221 mW from vddd, 0.177 mW of
-it by the stand-in.
+sequencer draws 0.170 mW at 160 MHz and 0.043 mW at 40 MHz, the stand-in 0.177 and 0.044 mW, and the row
+logic_load holds the stand-in between 1 and 1.15 times the sequencer. Of the 1.490 mW in the fast range,
+1.270 mW is drawn from vdda and 0.221 mW from vddd, 0.177 mW of it by the stand-in.
 
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
 end, 1,226 um by 104 um (0.127 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). The bus
 and both summing nodes run the row's length between vssa shields, and each slice keeps its control nets apart
 from its memory gate, cascode loop and q. It has no DRC error in the kit's KLayout deck and matches its
 schematic in LVS. Its own hold testbench (the channel's hold testbench, with the other blocks as schematics)
-reads 3.15 % of FS at tt and fs_cold, 5.17 % at ff_hot and 6.74 % at sf_hot on the extracted array, and refuses
-the run at ss_cold, where a write reads 1.059 FS against 0.946 FS commanded (`signoff run
-signoff/dowtap_array.toml` in the working tree after commit 78dac3b, SIGNOFF OPEN).
+reads 3.15 % of FS at tt and fs_cold, 5.17 % at ff_hot and 6.72 % at sf_hot on the extracted array, and refuses
+the run at ss_cold, where a write reads 1.059 FS against 0.946 FS commanded (the same CI run, SIGNOFF OPEN).
 
 ![correlation at tt](doc/corr_tt.png)
 
