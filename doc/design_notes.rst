@@ -548,11 +548,14 @@ two clocks, which leaves 134 of the product's 143 flip-flops. Every one of them 
 stand-in sized to it, the correlation at tt read 2.339 mW in the fast range and 0.661 mW in the slow range.
 The analog channel and its drivers take about 1.31 and 0.41 mW, so the logic has about 0.19 and 0.09 mW.
 
-On the kit's cells at tt, a flip-flop whose data stays still draws 21.5 fJ a clock cycle, a clock gate that
-stays off 15.7 fJ, and a latch about as much as a flip-flop, besides the charge of their clock pins. The
+On the kit's cells at tt, a flip-flop whose data stays still draws 21.5 fJ a clock cycle and a clock gate that
+stays off 15.7 fJ, besides the charge of their clock pins (a hand-run deck of ten flip-flops, five clock gates
+and five inverters on one 160 MHz clock, not kept), and a latch about as much as a flip-flop (the supply of the
+six latches of the cut with decoded signs below, split from the rest in a copy of its run). The
 logic's power is therefore set by the cells that see a clock, far more than by the lines that change. The
 sequencer was rebuilt in four cuts, each run against the first form in Icarus (``tests/test_sequencer.py``)
-and in ``logic_power`` at tt in the fast range, whose power was then taken over chips 2 to 5:
+and in ``logic_power`` at tt in the fast range (``signoff sim`` in the working tree of each cut, before commit
+aa4966a), whose power was then taken over chips 2 to 5:
 
 ========================================================================================  ========
 cut                                                                                       power
@@ -565,18 +568,22 @@ parity from the bank pointers, tick decoded only for the full-clock registers   
 ========================================================================================  ========
 
 In the cut with decoded signs, the lines' gates, which toggle with the bank enables, and the tick decoded at
-every clock drew about 0.45 pJ a clock, about as much as its registers and latches.
+every clock drew about 0.45 pJ a clock, about as much as its registers and latches (copies of that cut's run
+with the supply split by kind of cell and every net saved, not kept).
 
-Four chips read the last cut 3.5 % low: over chips 2 to 17 it drew 0.170 mW against 0.164 mW over chips 2
-to 5, because the pointers' carries and the fill count differ from chip to chip. The testbench now takes one
-code period, chips 1 to 16: 0.170 mW at 160 MHz and 0.043 mW at 40 MHz. The stand-in of the first channel,
-four buf_1 into 0.18 pF, drew 0.171 and 0.042 mW beside it, under the sequencer in the slow range (logic_load
-0.994), so its capacitors are now 0.19 pF: 0.177 and 0.044 mW, logic_load 1.043 and 1.028.
+Four chips read the last cut 3.5 % low: over chips 2 to 17 (a copy of the run of commit aa4966a with the
+longer window) it drew 0.170 mW against 0.164 mW over chips 2 to 5, because the pointers' carries and the
+fill count differ from chip to chip. The testbench now takes one code period, chips 1 to 16: 0.170 mW at
+160 MHz and 0.043 mW at 40 MHz. The stand-in of the first channel, four buf_1 into 0.18 pF, drew 0.171 and
+0.042 mW beside it, under the sequencer in the slow range (logic_load 0.994, ``signoff sim`` in the working
+tree before commit 8bc4ec8), so its capacitors are now 0.19 pF: 0.177 and 0.044 mW, logic_load 1.043 and
+1.028 (CI run of commit d831ae2).
 
 ``logic_power`` stopped with a time step too small shortly after a clock edge, at the node between the clock
 source's 50 Ohm and the clock root, with the channel's charge tolerance of 1e-13. With 20 fF for the route
 from the block's pin to each root buffer and a charge tolerance of 1e-14 in the deck it runs through. On the
-cut with sign registers the tolerances of 1e-13 and 1e-14 gave 0.206 and 0.210 mA from vddd.
+cut with sign registers the tolerances of 1e-13 and 1e-14 gave 0.206 and 0.210 mA from vddd (its
+``signoff sim`` run and a copy of it with the deck's tolerance changed).
 
 The post first sampled cell 0's lines three quarters into each tick, a quarter tick after the last half-clock
 edge. The first write comes 1.13 ns after its clock edge at tt and 0.80 to 1.80 ns at the other corners
