@@ -61,8 +61,10 @@ The table is the output of ``python3 measure/cpu_time.py build/signoff`` after `
 commit d831ae2 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
 and both planted faults were caught; the run took 2,997 s of wall time. The circuit fault's correlation run
 adds 4.6 core-minutes to the table, and the layout fault is caught by LVS without a simulation, so the whole
-sign-off cost 287.8 core-minutes. The whole sign-off misses the aim of 200 core-minutes and is listed in
-signoff/pending with its three attempts.
+sign-off cost 287.8 core-minutes. A second ``.ci/run`` on a clean clone of commit 1268113 (the same circuits and
+testbenches; only the design notes differ) took 3,209 s and 304.6 core-minutes with the same figures, the
+testbenches 4 to 16 % slower than in the first. The whole sign-off misses the aim of 200 core-minutes and is
+listed in signoff/pending with its three attempts.
 
 The previous landing's run, ``.ci/run`` on a clean clone of commit e5f2172, took 3,410 s on 8 cores and 375.7
 core-minutes: correlation 208.3, channel hold 32.9, ripple 101.3, stability 6.1, start-up 7.5 and the drawn
