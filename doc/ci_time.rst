@@ -63,7 +63,7 @@ and both planted faults were caught; the run took 2,997 s of wall time. The circ
 adds 4.6 core-minutes to the table, and the layout fault is caught by LVS without a simulation, so the whole
 sign-off cost 287.8 core-minutes. A second ``.ci/run`` on a clean clone of commit 1268113 (the same circuits and
 testbenches; only the design notes differ) took 3,209 s and 304.6 core-minutes with the same figures, the
-testbenches 4 to 16 % slower than in the first. The whole sign-off misses the aim of 200 core-minutes and is
+testbenches up to 16 % slower than in the first (start-up 2 % faster). The whole sign-off misses the aim of 200 core-minutes and is
 listed in signoff/pending with its three attempts.
 
 The previous landing's run, ``.ci/run`` on a clean clone of commit e5f2172, took 3,410 s on 8 cores and 375.7
