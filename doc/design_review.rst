@@ -432,6 +432,11 @@ Later findings
      - low
      - README and pending name the standard input's quarter-chip lead.
      - ``corr`` at tt, advance 0.25, 0, -0.25: 2.94, 5.57, 8.89 %.
+   * - L3
+     - Power figures named no input; a mean photocurrent of 1.5 FS draws 1.551 mW (fast).
+     - low
+     - README names the standard input's 1.1 FS mean.
+     - ``corr`` at tt, fast, 1.0 and 2.0 FS input (commit 6a1cc51).
 
 Crossed corners
 ---------------

@@ -70,6 +70,13 @@ sequencer draws 0.170 mW at 160 MHz and 0.043 mW at 40 MHz, the stand-in 0.177 a
 logic_load holds the stand-in between 1 and 1.15 times the sequencer. Of the 1.490 mW in the fast range,
 1.270 mW is drawn from vdda and 0.221 mW from vddd, 0.177 mW of it by the stand-in.
 
+The power figures are for the standard input, whose mean photocurrent is 1.1 FS. Every held cell carries its
+sample, mean included, to a summing node for sixteen chips, and the common-mode interface supplies that current
+from vdda, so the supply current grows with the mean photocurrent. Ambient light that raises the mean to 1.5 FS
+takes the fast range over 1.5 mW at tt: with the input at 1.0 FS dark and 2.0 FS lit, vdda draws 1108 uA and
+the channel 1.551 mW (`signoff sim` of corr at tt in the fast range on a copy of the files of commit 6a1cc51
+with those two levels, extracted array).
+
 The array is drawn by `layout/dowtap_array.tcl` as one row of sixteen slices with the dump and a dummy at each
 end, 1,226 um by 104 um (0.127 mm2, most of it the slices' channels and the dump's two 1 pF capacitors). The bus
 and both summing nodes run the row's length between vssa shields, and each slice keeps its control nets apart
