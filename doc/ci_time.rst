@@ -19,55 +19,55 @@ Times of the testbenches
    * - dowtap
      - corr (five corners in both ranges, 16 mismatch runs, 60 Mchip/s)
      - 31
-     - 156 to 335
-     - 124.4
+     - 159 to 320
+     - 125.6
    * - dowtap
      - hold (five corners)
      - 5
-     - 243 to 274
-     - 21.5
+     - 266 to 295
+     - 23.5
    * - dowtap
      - ripple (five corners in both ranges)
      - 10
-     - 277 to 421
-     - 56.9
+     - 310 to 433
+     - 61.1
    * - dowtap
      - stab (five corners in both ranges)
      - 10
-     - 11 to 24
-     - 2.9
+     - 12 to 27
+     - 3.1
    * - dowtap
      - start (five corners, two ramps)
      - 10
-     - 14 to 30
-     - 3.6
+     - 15 to 33
+     - 3.8
    * - dowtap
      - logic_power (tt, both ranges)
      - 2
-     - 406 to 443
-     - 14.2
+     - 436 to 506
+     - 15.7
    * - dowtap_array
      - hold on the extracted array (five corners)
      - 5
-     - 235 to 257
-     - 20.8
+     - 279 to 293
+     - 23.8
    * - all
      -
      - 73
      -
-     - 244.2
+     - 256.7
 
 The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``.ci/run`` on a clean clone of
-commit 098cc79 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
-and both planted faults were caught; the run took 2,536 s of wall time. The circuit fault's correlation run
-adds 3.7 core-minutes to the table, and the layout fault is caught by LVS without a simulation, so the whole
-sign-off cost 247.9 core-minutes. It misses the aim of 200 core-minutes and is listed in signoff/pending with
+commit 83cbe6f with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
+and both planted faults were caught; the run took 2,776 s of wall time. The circuit fault's correlation run
+adds 4.7 core-minutes to the table, and the layout fault is caught by LVS without a simulation, so the whole
+sign-off cost 261.4 core-minutes. It misses the aim of 200 core-minutes and is listed in signoff/pending with
 its three attempts.
 
-Earlier runs of the same circuits and testbenches: ``.ci/run`` on a clean clone of commit d831ae2 took 2,997 s
-and 283.2 core-minutes (4.6 more for the circuit fault), and on commit 1268113 3,209 s and 304.6 core-minutes,
-with the same figures. The testbenches' CPU time varies by up to 25 % from run to run of the same files; the
-cause was not looked into.
+Earlier runs of the same circuits and testbenches: ``.ci/run`` on a clean clone of commit 098cc79 took 2,536 s
+and 244.2 core-minutes (3.7 more for the circuit fault), on commit d831ae2 2,997 s and 283.2 core-minutes, and
+on commit 1268113 3,209 s and 304.6 core-minutes, with the same figures. The testbenches' CPU time varies by up
+to 25 % from run to run of the same files; the cause was not looked into.
 
 The previous landing's run, ``.ci/run`` on a clean clone of commit e5f2172, took 3,410 s on 8 cores and 375.7
 core-minutes: correlation 208.3, channel hold 32.9, ripple 101.3, stability 6.1, start-up 7.5 and the drawn

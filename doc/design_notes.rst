@@ -596,3 +596,15 @@ row is at tt).
 The clock gates delay the gated clocks by a gate against the registers on the full clock, and the testbench
 has no clock tree to balance them. The synchronisers feed the clear logic across that step, and the banks,
 two gates deep, take clr instead of clearing, because clr does not change at the last clock of a clear.
+
+Power under ambient light
+-------------------------
+
+The power rows come from ``corr`` with the standard input, 0.4 FS dark and 1.8 FS lit, whose mean photocurrent
+is 1.1 FS. Every held cell carries its sample, mean included, to a summing node, and the common-mode interface
+supplies that current from vdda, so the supply grows with the mean. With 1.0 FS dark and 2.0 FS lit (mean
+1.5 FS, as ambient light of half of full scale gives) the fast range at tt drew 1108 uA from vdda and 1.551 mW
+against the 1.5 mW row, with psr 11.92 dB (``signoff sim`` of corr at tt in the fast range on a copy of the
+files of commit 6a1cc51 with those levels, extracted array). The row names no input and the standard input
+meets it; the README names the input. In the same run mismatch sample 2 found no operating point (source
+stepping failed, then the transient's operating point); the cause was not looked into.
