@@ -19,55 +19,54 @@ Times of the testbenches
    * - dowtap
      - corr (five corners in both ranges, 16 mismatch runs, 60 Mchip/s)
      - 31
-     - 159 to 320
-     - 125.6
+     - 169 to 444
+     - 153.5
    * - dowtap
      - hold (five corners)
      - 5
-     - 266 to 295
-     - 23.5
+     - 265 to 305
+     - 24.0
    * - dowtap
      - ripple (five corners in both ranges)
      - 10
-     - 310 to 433
-     - 61.1
+     - 316 to 550
+     - 68.4
    * - dowtap
      - stab (five corners in both ranges)
      - 10
-     - 12 to 27
+     - 12 to 29
      - 3.1
    * - dowtap
      - start (five corners, two ramps)
      - 10
-     - 15 to 33
-     - 3.8
+     - 16 to 34
+     - 4.1
    * - dowtap
      - logic_power (tt, both ranges)
      - 2
-     - 436 to 506
-     - 15.7
+     - 431 to 451
+     - 14.7
    * - dowtap_array
      - hold on the extracted array (five corners)
      - 5
-     - 279 to 293
-     - 23.8
+     - 255 to 279
+     - 22.4
    * - all
      -
      - 73
      -
-     - 256.7
+     - 290.2
 
 The table is the output of ``python3 measure/cpu_time.py build/signoff`` after ``.ci/run`` on a clean clone of
-commit 83cbe6f with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
-and both planted faults were caught; the run took 2,776 s of wall time. The circuit fault's correlation run
-adds 4.7 core-minutes to the table, and the layout fault is caught by LVS without a simulation, so the whole
-sign-off cost 261.4 core-minutes. It misses the aim of 200 core-minutes and is listed in signoff/pending with
-its three attempts.
+commit 379ec09 with an empty HOME on the 8-core development machine. Both configurations ended in SIGNOFF OPEN
+and both planted faults were caught; the run took 2,923 s of wall time. It misses the aim of 200 core-minutes
+and is listed in signoff/pending with its three attempts.
 
-Earlier runs of the same circuits and testbenches: ``.ci/run`` on a clean clone of commit 098cc79 took 2,536 s
-and 244.2 core-minutes (3.7 more for the circuit fault), on commit d831ae2 2,997 s and 283.2 core-minutes, and
-on commit 1268113 3,209 s and 304.6 core-minutes, with the same figures. The testbenches' CPU time varies by up
-to 25 % from run to run of the same files; the cause was not looked into.
+Earlier runs of the same circuits and testbenches: ``.ci/run`` on a clean clone of commit 83cbe6f took 2,776 s
+and 256.7 core-minutes (4.7 more for the circuit fault's correlation run; the layout fault is caught by LVS
+without a simulation), on commit 098cc79 2,536 s and 244.2, on commit d831ae2 2,997 s and 283.2, and on commit
+1268113 3,209 s and 304.6, with the same figures. The testbenches' CPU time varies by up to 25 % from run to
+run of the same files; the cause was not looked into.
 
 The previous landing's run, ``.ci/run`` on a clean clone of commit e5f2172, took 3,410 s on 8 cores and 375.7
 core-minutes: correlation 208.3, channel hold 32.9, ripple 101.3, stability 6.1, start-up 7.5 and the drawn
